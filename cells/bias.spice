@@ -1,0 +1,54 @@
+* constant-gm bias and common-mode divider
+.subckt bias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm
+
+* beta multiplier: gm of the unit device set by Rs, K = 4
+XMn1 na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.5 at 4.4 uA: moderate inversion, long for matching
+XMn2a nb na ns vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units of Mn1: K = 4
+XMn2b nb na ns vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2c nb na ns vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2d nb na ns vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRs ns vss vss sky130_fd_pr__res_high_po w=1 l=77 $ 4.6 uA at tt, 27 C; 2.9 uA at ss, 1.62 V, -40 C
+XMp1 nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, l 2 for its output resistance
+XMp2 na nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up: pull nb low while na is low, then let go
+XMs1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up; l 8, as the l 20 bin fails its model check at ss
+XMs2 kick na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers Ms1 once na is up
+XMs3 nb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injects until the loop runs
+
+* core current: one unit of Mn1, speed-independent
+XMc ibc na vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OTA currents: a quarter always on, three quarters switched by spd
+XM0a ib0 na vss vss sky130_fd_pr__nfet_01v8 w=1.035 l=4 nf=1 ad=0.3 as=0.3 pd=2.62 ps=2.62 $ 2.25 uA
+XM0b s0 na vss vss sky130_fd_pr__nfet_01v8 w=3.11 l=4 nf=1 ad=0.89 as=0.89 pd=6.72 ps=6.72 $ 6.75 uA
+XS0 ib0 spd s0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1a ib1 na vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=4 nf=1 ad=0.2 as=0.2 pd=1.94 ps=1.94 $ 1.5 uA
+XM1b s1 na vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=4 nf=1 ad=0.59 as=0.59 pd=4.68 ps=4.68 $ 4.5 uA
+XS1 ib1 spd s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2a ib2 na vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=4 nf=1 ad=0.2 as=0.2 pd=1.94 ps=1.94 $ as ib1
+XM2b s2 na vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=4 nf=1 ad=0.59 as=0.59 pd=4.68 ps=4.68
+XS2 ib2 spd s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3a ib3 na vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=4 nf=1 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 1 uA
+XM3b s3 na vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=4 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 3 uA
+XS3 ib3 spd s3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vcm = 8/9 vref: one unit over eight, 5 uA from vref
+XRv0 vref vcm vss sky130_fd_pr__res_high_po w=1 l=60 $ 19 kohm units, 168 kohm in all
+XRv1 vcm v7 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv2 v7 v6 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv3 v6 v5 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv4 v5 v4 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv5 v4 v3 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv6 v3 v2 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv7 v2 v1 vss sky130_fd_pr__res_high_po w=1 l=60
+XRv8 v1 vss vss sky130_fd_pr__res_high_po w=1 l=60
+
+* decouple vcm: 10 pF holds the switches' charge, 0.2 us against the divider
+XCv1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCv2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCv3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCv4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* rstb is not used: the start-up needs no reset
+.ends bias

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of sonde-delta was reviewed twice before circuit work: once against the specification, the
+architecture and the locked rows (R1 to R10), and once more by reading the plan and the specification
+(S1 to S4). Neither review simulated anything. Each case below held for the plan. The table gives its
+severity, the fix that went into the design, and the test or run that covers it. Whether each test has been built and what it has shown is kept in the review table of docs/review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Only int1 took the reference. int2's loop, z^2 - 2z + (1 + k a1 a2), has its poles outside the
+       unit circle for any gain, so both integrators clip.
+     - serious
+     - int2 has its own bipolar DAC centred on Vref/2. Coefficients a1 = 1/4, a2 = 1/2 and an int2 DAC
+       step of Vref/4 come from the behavioural loop (model/sonde/loop.py).
+     - tests/test_loop.py: mu from 0.35 to 0.75 converts within 1e-4 with both integrators within
+       0.3 V per side, and the loop without int2's DAC fails; the chain rows.
+   * - R2
+     - The preamplifier's sampling charge shifts the time average of V(e2) - V(e1) by 1 to 2 mV, which
+       would bias the density row's reference.
+     - serious
+     - The expected density takes dVbe at the preamplifier's sampling instants. C1's input plates move
+       only between e1 and e2. Each emitter must settle to 1 uV by the end of ph2.
+     - chain bench: emitter_settle_uv beside density_err_pct.
+   * - R3
+     - A pfet_01v8 pair needs 1.23 V of source-gate voltage at ss, 1.62 V, -40 C, which leaves no room
+       for its gate.
+     - serious
+     - M1, M2 and the replica are pfet_01v8_lvt, and so is every stacked PMOS where headroom needs it.
+     - ratio row at slow, -40 C; startup row; the headroom comment in cells/sensor_core.spice.
+   * - R4
+     - A switched-capacitor node has no DC path, so the AC benches had no operating point.
+     - serious
+     - The stability bench runs the clocked transient first, holds the switches in the named phase and
+       anchors each capacitor-only node to its transient value through 1 Tohm. It fails when the
+       operating point's output common mode is more than 10 mV from the transient's.
+     - stability bench: cm_mismatch_*_mv for each loop.
+   * - R5
+     - The sensor loop could start with both legs near zero current when the phases wait for reset.
+     - serious
+     - The phases run from power-up whatever rst_n does. rstb precharges the CMFB control nodes. The bias
+       has a start-up circuit and no second stable state.
+     - startup row: 10 us and 1 ms ramps, clock 50 us late.
+   * - R6
+     - A speed change in mid-conversion gave wrong codes marked valid.
+     - serious
+     - speed is synchronised once (spd). Its change pulls rstb low for 4 cycles, clears the integrators and
+       restarts the decimator, which holds valid low for three conversions.
+     - startup bench: speed-toggle case. The decimator's case is not built yet (listed in signoff/pending).
+   * - R7
+     - The ratio budget was worked at 27 C, but the row is judged at -40 C, where I2 R2 falls.
+     - serious
+     - I2 R2 >= 200 mV at every corner and temperature. Loop OTA offset sigma <= 0.6 mV.
+     - ratio row; the ratio bench prints drop_mv.
+   * - R8
+     - The preamplifier, with a feedback factor near 1/5, is the slowest settler.
+     - serious
+     - Its OTA is biased at 90 uA full. Its offset is left to CDS.
+     - settle bench: preamp_err_pct beside err_pct; the chain rows.
+   * - R9
+     - int1's offset was missing from the density budget (0.18 %FS per 0.8 mV).
+     - serious
+     - Budget line: systematic offset <= 0.3 mV. The random part belongs to the untrimmed spread.
+     - a mismatch run of the chain's density over seeds, as a make target. Not run yet (listed in
+       signoff/pending).
+   * - R10
+     - CI would have run past 30 minutes.
+     - serious
+     - Start-up limit 100 us and reset released after it. The startup bench runs bias, sensor and clocks
+       only. CI prints its wall time.
+     - .ci/run's printed wall time, recorded in the README.
+   * - S1
+     - clkgen makes spd and rstb inside sonde, which has no pins for them, so a decimator could only take
+       the asynchronous speed pin and could miss a restart.
+     - serious
+     - sonde has spd and rstb as outputs, and sonde_digital takes its spd and rst_n from them.
+     - cells/sonde.spice ports; the chain bench loads both pins. The decimator's side is not built yet.
+   * - S2
+     - The integrators' phase margin was judged only while integrating, but the holding phase has a higher
+       feedback factor and a lighter load, and the comparator decides in it.
+     - serious
+     - The stability bench takes each integrator in both phases, each with that phase's load, and prints
+       the worse margin.
+     - stability bench: pm_int1_deg and pm_int2_deg.
+   * - S3
+     - The ratio and residual rows were judged at one speed, though the loop OTA's bias changes by four.
+     - serious
+     - The project repeats both rows at low-power speed (ratio_lp, residual_lp in signoff/sonde.toml), at
+       the same limits, corners, temperatures and seeds. The locked rows run at full speed.
+     - ratio_lp and residual_lp rows.
+   * - S4
+     - The supply rows read only the analog chain's current, without the decimator.
+     - serious
+     - The chain bench adds the decimator's current to idd_ua and prints both parts. Until the routed
+       decimator's power report exists, its part is the budget's 10 uA fast and 3 uA low-power.
+     - chain bench: idd_analog_ua, idd_digital_budget_ua and idd_ua. Replacing the budget by the flow's
+       figure is listed in signoff/pending.
+
+Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
+ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a
+higher crossover than its amplifying phase; the DAC must put a differential Vref across Cr1 = Cs1; one
+diode unit per leg gives 0.7 to 1.4 C of residual, so each leg has four.

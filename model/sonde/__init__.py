@@ -1,0 +1,1 @@
+"""sonde-delta: behavioural model and measurement code."""
