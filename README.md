@@ -38,6 +38,7 @@ always restarts it on the same clock edge as the analog blocks.
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 | Bias currents at tt, 27 C, speed 1 | ibc 4.58 uA, ib0 9.39 uA, ib1 6.27 uA, ib3 4.20 uA | hand run of cells/bias.spice with diode loads | schematic |
 | Bias core current at ss, 1.62 V, -40 C | ibc 2.88 uA | the same hand run | schematic |
+| Sensor at tt, 27 C, speed 1 (real loop ota and clkgen, bench current sources for ibc and ib) | I1 3.914 uA, I2 39.14 uA, ratio 9.99995, I2 R2 264.2 mV, gates 0.715 / 0.712 V | hand run, 60 us transient averaged over its last 10 us | schematic |
 
 No transistor-level row of the specification has been run yet. Every row stands in signoff/pending with
 its reason.

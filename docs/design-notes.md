@@ -29,3 +29,15 @@ simulation step is suspected but not shown. The cause is not found yet.
 The same run gave the preamp's output 0.13 to 0.15 % below 8 (e2 - e1) at the end of ph1, though it had
 settled to 0.004 %. The error is static, so the OTA's DC gain (near 72 dB) is the suspect. The same run
 showed the OTA's output common mode 25 mV below vcmref.
+
+## Sensor legs 2 % low at tt (open)
+
+A hand run of the sensor with its loop ota and clkgen at tt, 27 C (bench current sources for ibc and ib)
+gave I1 = 3.914 uA and I2 = 39.14 uA, so the tail delivers 43.1 uA against 44 uA. The tail mirror's
+outputs sit at 0.30 V of Vsd while its diode sits at its Vsg, and that mismatch is the suspect. The ratio
+itself came out at 9.99995.
+
+## Sensor transient too slow for the ratio row (open)
+
+The same run cost about 1.2 s of CPU per simulated microsecond, 73 s for 60 us. The ratio row needs 160
+runs, so its bench must settle in a shorter window or start closer to the settled state.
