@@ -1,80 +1,112 @@
-* clock generator: phases, synchronisers, restart
+* clock generator
 .subckt clkgen vdd vss clk rst_n speed ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb spd
 
+* Every edge event costs the chain some 40 timepoints, so each clock edge makes exactly three: the
+* advanced copy falls with clk, the late copy D later, the other phase rises 2D later. Gates and drivers
+* are single devices a side. Measured with 100 fF a phase: advance 4.4 to 10 ns, non-overlap 6.9 to 19 ns
+* from ff, 1.98 V, 125 C to ss, 1.62 V, -40 C (both limits 2 ns).
+
 * buffer the clock pin
-Xcin clk vss vss vdd vdd clki sky130_fd_sc_hd__clkbuf_2
-Xcinv clki vss vss vdd vdd clkib sky130_fd_sc_hd__clkinv_1
+XPi0 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNi0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPi1 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives seven flops
+XNi1 clki clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPi2 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the delays' 130 fF of long gates, kept off the flops' clock
+XNi2 clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cross-coupled NOR on the late phases, so each phase starts after the other has fully ended
-Xn1 clkib ph2 vss vss vdd vdd x1 sky130_fd_sc_hd__nor2_1
-Xn2 clki ph1 vss vss vdd vdd x2 sky130_fd_sc_hd__nor2_1
+* delayed clocks: da lags clk by D, db by about 2D
+* Each is a long-channel inverter slewing a MIM plate, then a plain inverter: a ramp of a few ns, not an RC tail.
+XPda rda clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=4 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ nfet l=8 slows da's rise to match its fall at ff
+XNda rda clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCda rda vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XPeda da rda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNeda da rda vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPdb rdb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=4 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2D: non-overlap is db less da
+XNdb rdb clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCdb rdb vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ four times da's plate: db lags da by 6.9 ns or more
+XPedb db rdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNedb db rdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* delay the start of each phase by an RC on kit passives: non-overlap
-* (the kit's delay cells are under a nanosecond, and their hvt bins fail at ss, -40 C)
-Xd1i x1 vss vss vdd vdd x1b sky130_fd_sc_hd__clkinv_1
-XRd1 x1b x1r vss sky130_fd_pr__res_high_po w=0.35 l=80
-XCd1 x1r vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 kohm, 75 fF: > 2 ns at ff, res and cap low
-Xd1o x1r vss vss vdd vdd y1 sky130_fd_sc_hd__clkinv_1
-Xd2i x2 vss vss vdd vdd x2b sky130_fd_sc_hd__clkinv_1
-XRd2 x2b x2r vss sky130_fd_pr__res_high_po w=0.35 l=80
-XCd2 x2r vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xd2o x2r vss vss vdd vdd y2 sky130_fd_sc_hd__clkinv_1
+* phase 1 (clk high): advanced copy clk.db, late copy da.db
+XPx1aa x1a clki vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPx1ab x1a db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNx1aa x1a clki x1ax vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNx1ab x1ax db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPx1a x1 da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPx1b x1 db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNx1a x1 da x1x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNx1b x1x db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay the end of each late phase: advance of the early copy
-Xe1i y1 vss vss vdd vdd y1b sky130_fd_sc_hd__clkinv_1
-XRe1 y1b y1r vss sky130_fd_pr__res_high_po w=0.35 l=80
-XCe1 y1r vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ as the start delay
-Xe1o y1r vss vss vdd vdd z1 sky130_fd_sc_hd__clkinv_1
-Xe2i y2 vss vss vdd vdd y2b sky130_fd_sc_hd__clkinv_1
-XRe2 y2b y2r vss sky130_fd_pr__res_high_po w=0.35 l=80
-XCe2 y2r vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xe2o y2r vss vss vdd vdd z2 sky130_fd_sc_hd__clkinv_1
+* phase 2 (clk low): advanced copy !clk.!db, late copy !da.!db
+XPy2aa y2ax clki vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPy2ab y2a db y2ax vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNy2aa y2a clki vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNy2ab y2a db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPy2a y2x da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPy2b y2 db y2x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNy2a y2 da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNy2b y2 db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* early copies rise and fall with y; late copies rise with y and fall with z
-Xa1 y1 y1 vss vss vdd vdd pa1 sky130_fd_sc_hd__or2_1 $ tied OR: same rise delay as the late copy
-Xa2 y2 y2 vss vss vdd vdd pa2 sky130_fd_sc_hd__or2_1
-Xl1 y1 z1 vss vss vdd vdd pl1 sky130_fd_sc_hd__or2_1
-Xl2 y2 z2 vss vss vdd vdd pl2 sky130_fd_sc_hd__or2_1
+* pre-drivers: both senses of each copy at medium strength
+XPu1a u1a x1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNu1a u1a x1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPv1a v1a u1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNv1a v1a u1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPu1 u1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNu1 u1 x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPv1 v1 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNv1 v1 u1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPu2a u2a y2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNu2a u2a y2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPv2a v2a u2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNv2a v2a u2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPu2 u2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNu2 u2 y2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPv2 v2 u2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNv2 v2 u2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* drive the switch gates
-Xb1 pl1 vss vss vdd vdd ph1 sky130_fd_sc_hd__clkbuf_4 $ a few hundred fF of switch gates
-Xi1 pl1 vss vss vdd vdd ph1b sky130_fd_sc_hd__clkinv_4
-Xb2 pl2 vss vss vdd vdd ph2 sky130_fd_sc_hd__clkbuf_4
-Xi2 pl2 vss vss vdd vdd ph2b sky130_fd_sc_hd__clkinv_4
-Xb1a pa1 vss vss vdd vdd ph1a sky130_fd_sc_hd__clkbuf_4
-Xi1a pa1 vss vss vdd vdd ph1ab sky130_fd_sc_hd__clkinv_4
-Xb2a pa2 vss vss vdd vdd ph2a sky130_fd_sc_hd__clkbuf_4
-Xi2a pa2 vss vss vdd vdd ph2ab sky130_fd_sc_hd__clkinv_4
+* switch-gate drivers: one wide device a side for about 100 fF of gates and wire
+XPo1a ph1a v1a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo1a ph1a v1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo1ab ph1ab u1a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo1ab ph1ab u1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo1 ph1 v1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo1 ph1 v1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo1b ph1b u1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo1b ph1b u1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo2a ph2a u2a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo2a ph2a u2a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo2ab ph2ab v2a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo2ab ph2ab v2a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo2 ph2 u2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo2 ph2 u2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPo2b ph2b v2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XNo2b ph2b v2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* comparator clock: the early copy of ph1
-Xbl pa1 vss vss vdd vdd lat sky130_fd_sc_hd__clkbuf_4
+* comparator clock: a copy of ph1a on its own driver
+XPlat lat v1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNlat lat v1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* synchronise rst_n and speed, two flops each
+* synchronise rst_n and speed, two flops each; a third flop keeps the previous speed
 Xr1 clki rst_n vss vss vdd vdd rs1 sky130_fd_sc_hd__dfxtp_1
 Xr2 clki rs1 vss vss vdd vdd rs2 sky130_fd_sc_hd__dfxtp_1
 Xs1 clki speed vss vss vdd vdd sp1 sky130_fd_sc_hd__dfxtp_1
 Xs2 clki sp1 vss vss vdd vdd sp2 sky130_fd_sc_hd__dfxtp_1
-
-* detect a change of the synchronised speed
 Xs3 clki sp2 vss vss vdd vdd sp3 sky130_fd_sc_hd__dfxtp_1
+
+* restart: go falls for a reset or for one cycle after a speed change
 Xchg sp2 sp3 vss vss vdd vdd chg sky130_fd_sc_hd__xor2_1
-
-* restart counter: cleared by a reset or a change, counts to 4 and holds; rstb is its top bit
 Xgo chg rs2 vss vss vdd vdd go sky130_fd_sc_hd__and2b_1
-Xt0 q0 q2 vss vss vdd vdd t0 sky130_fd_sc_hd__xnor2_1
-Xu0 go t0 vss vss vdd vdd n0 sky130_fd_sc_hd__and2_1
-Xc1 q2 q0 vss vss vdd vdd c1 sky130_fd_sc_hd__and2b_1
-Xt1 q1 c1 vss vss vdd vdd t1 sky130_fd_sc_hd__xor2_1
-Xu1 go t1 vss vss vdd vdd n1 sky130_fd_sc_hd__and2_1
-Xt2 q1 q0 q2 vss vss vdd vdd t2 sky130_fd_sc_hd__a21o_1
-Xu2 go t2 vss vss vdd vdd n2 sky130_fd_sc_hd__and2_1
-Xq0 clki n0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
-Xq1 clki n1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-Xq2 clki n2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
 
-* drive rstb and spd
-Xbr q2 vss vss vdd vdd rstb sky130_fd_sc_hd__buf_4
-Xbs sp2 vss vss vdd vdd spd sky130_fd_sc_hd__buf_2
+* count 00, 01, 10, 11 and hold while go is high; clear while it is low
+Xc0 q1 q0b go vss vss vdd vdd c0 sky130_fd_sc_hd__o21a_1
+Xc1 q1 q0 go vss vss vdd vdd c1 sky130_fd_sc_hd__o21a_1
+Xq0 clki c0 vss vss vdd vdd q0 q0b sky130_fd_sc_hd__dfxbp_1
+Xq1 clki c1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+
+* rstb falls with go and rises after the count: four cycles low
+Xrb q1 q0 go vss vss vdd vdd rstb sky130_fd_sc_hd__and3_2
+Xsp sp2 vss vss vdd vdd spd sky130_fd_sc_hd__buf_2
 
 * wire loads
 Cw1 ph1 vss 20f

@@ -2,7 +2,7 @@
 .subckt comparator vdd vss inp inn clk q qb
 
 * tail
-XMt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak tail: the decision may take a few ns of the 480 ns it has
 
 * input pair: lvt for overdrive at 0.8 V common mode, ss, -40 C; about 10 fF a gate
 XM1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -21,6 +21,14 @@ XR1 outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XR2 outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR3 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XR4 xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* slow the regeneration to a few ns
+* A decision that takes tens of ps falls inside one simulator step at the chain's tolerances and can land
+* on either side. These plates spread each node's swing over several steps.
+XCx1 xn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCx2 xp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCo1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCo2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * buffer the latch outputs: two stages keep the SR latch's state off outn and outp (hysteresis)
 Xbn outn vss vss vdd vdd sn sky130_fd_sc_hd__buf_1
