@@ -7,7 +7,8 @@ sonde-delta whole chain on transistors
 * clock period and run length: reset released after 100 us, then 4 restart cycles, 32 settling and 256 weighted
 .param period = {1u + 3u * (1 - speed)}
 .csparam tstop = {100u + 300 * period}
-.csparam maxstep = {period / 50}
+.csparam maxstep = {period / 25}
+.csparam periods = {100u / period + 300}
 
 * supply, reference and pins through their source impedances
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -36,6 +37,10 @@ option numdgt=9
 save v(bs) v(e1) v(e2) v(vref) v(rstb) v(xdut.ph2a) i(vsupply)
 save v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n)
 tran 2n $&tstop 0 $&maxstep
+let timepoints_per_period = length(time) / $&periods
+print timepoints_per_period
+rusage accept
+rusage trantime
 wrdata chain.dat v(bs) v(e1) v(e2) v(vref) v(rstb) v(xdut.ph2a) i(vsupply)
 wrdata chain_integrators.dat v(xdut.xmodulator.o1p) v(xdut.xmodulator.o1n) v(xdut.xmodulator.o2p) v(xdut.xmodulator.o2n) v(bs)
 .endc

@@ -12,7 +12,7 @@ COLUMNS = ["time", "v(xdut.xmodulator.o1p)", "v(xdut.xmodulator.o1n)", "v(xdut.x
            "v(xdut.xmodulator.o2n)", "v(bs)"]
 
 
-def main(run_dir, png):
+def main(run_dir, png, label):
     path = f"{run_dir}/chain_integrators.dat"
     with open(path) as handle:
         header = handle.readline().split()
@@ -34,13 +34,13 @@ def main(run_dir, png):
     axes[2].plot(time_us, data[keep, 5])
     axes[2].set_ylabel("bs (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("whole chain, tt, 27 C, fast speed (schematic)")
+    figure.suptitle(f"whole chain, {label} (schematic)")
     figure.tight_layout()
     figure.savefig(png, dpi=80)
     print(f"wrote {png}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: chain_plot.py RUN_DIR PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: chain_plot.py RUN_DIR PNG LABEL")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -6,12 +6,14 @@ from sonde.density import (
     WINDOW_CYCLES,
     crossings,
     density_error,
+    drift,
+    quiet_instants,
     sample,
-    settle_residual,
     temperature_c,
     triangular_weights,
     weighted,
     worst_abs,
+    wrong_decisions,
 )
 
 CYCLES = SETTLE_CYCLES + WINDOW_CYCLES
@@ -115,22 +117,72 @@ def test_sample_outside_record_fails():
         sample([0, 1], [0, 1], [2])
 
 
-@pytest.mark.parametrize("amplitude", [5e-6, -3e-6])
-def test_settle_residual_of_exponential_tail(amplitude):
-    tau = 50e-9
-    t = np.linspace(0, 500e-9, 5001)
-    v = 0.7 + amplitude * 20 * np.exp(-t / tau)
-    end = 300e-9
-    residual = settle_residual(t, v, [end], 25e-9)[0]
-    assert residual == pytest.approx(amplitude * 20 * np.exp(-end / tau), rel=0.01)
+def kicked_emitter(quiet=0.7, kick=180e-6, edges=(0.9e-6, 1.9e-6), vdd=1.8):
+    """An emitter that holds its quiet value until ph2a starts to fall, then takes the edge's kick."""
+    t = np.linspace(0, 2.2e-6, 220001)
+    ph2a = np.full(t.size, vdd)
+    emitter = np.full(t.size, quiet)
+    for start in edges:
+        # a 0.2 ns fall, low for 400 ns
+        since = t - start
+        low = (since >= 0) & (since < 400e-9)
+        ph2a[low] = np.clip(vdd * (1 - since[low] / 0.2e-9), 0.0, vdd)
+        emitter += np.where(since >= 0, kick * np.exp(-np.clip(since, 0, None) / 50e-9), 0.0)
+    return t, ph2a, emitter, vdd, edges
 
 
-def test_settle_residual_of_flat_signal_is_zero():
-    t = np.linspace(0, 1e-6, 101)
-    assert settle_residual(t, np.full(t.size, 0.7), [0.9e-6], 0.1e-6)[0] == 0.0
+def test_quiet_instants_lead_each_falling_edge():
+    t, ph2a, _, vdd, edges = kicked_emitter()
+    instants = quiet_instants(t, ph2a, vdd)
+    assert len(instants) == len(edges)
+    for instant, edge in zip(instants, edges):
+        assert edge - 6e-9 < instant < edge - 4e-9
+
+
+def test_quiet_instants_read_the_quiet_emitter_where_mid_edge_does_not():
+    t, ph2a, emitter, vdd, _ = kicked_emitter()
+    quiet = sample(t, emitter, quiet_instants(t, ph2a, vdd))
+    assert np.all(np.abs(quiet - 0.7) < 1e-9)
+    # the edge's own 50 % point already carries the kick
+    mid = sample(t, emitter, crossings(t, ph2a, vdd / 2, rising=False))
+    assert np.all(mid - 0.7 > 100e-6)
+
+
+def test_quiet_instants_refuse_a_lag():
+    t, ph2a, _, vdd, _ = kicked_emitter()
+    with pytest.raises(ValueError):
+        quiet_instants(t, ph2a, vdd, lead=-5e-9)
+
+
+def test_drift_of_a_ramp_and_of_a_flat_signal():
+    t = np.linspace(0, 1e-6, 1001)
+    ramp = 0.7 + 2.0 * t  # 2 V/s: 0.2 uV in 100 ns
+    assert drift(t, ramp, [0.5e-6])[0] == pytest.approx(0.2e-6, rel=1e-6)
+    assert drift(t, -ramp, [0.5e-6])[0] == pytest.approx(-0.2e-6, rel=1e-6)
+    assert drift(t, np.full(t.size, 0.7), [0.5e-6])[0] == 0.0
+    with pytest.raises(ValueError):
+        drift(t, ramp, [0.05e-6])
 
 
 def test_temperature_from_density():
     assert temperature_c(0.5294) == pytest.approx(27.0, abs=0.1)
     assert temperature_c(0.4112) == pytest.approx(-40.0, abs=0.1)
     assert temperature_c(0.7022) < temperature_c(0.7023)
+
+
+def test_wrong_decisions_counts_only_clear_inputs_in_both_orders():
+    held = np.array([0.2, -0.2, 0.001, -0.1, 0.05])
+    bits = np.array([1, 0, 0, 1, 1])
+    assert wrong_decisions(held, bits, 5e-3) == (1, 4)
+    assert wrong_decisions(held[::-1], bits[::-1], 5e-3) == (1, 4)
+    # a swapped sign turns every clear decision wrong
+    assert wrong_decisions(-held, bits, 5e-3) == (3, 4)
+
+
+def test_wrong_decisions_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        wrong_decisions(np.array([0.1, 0.2]), np.array([1]), 5e-3)
+    with pytest.raises(ValueError):
+        wrong_decisions(np.array([0.1]), np.array([0.5]), 5e-3)
+    with pytest.raises(ValueError):
+        wrong_decisions(np.array([]), np.array([]), 5e-3)

@@ -1,8 +1,8 @@
 """Bitstream density over the specification's window, and the figures of the chain bench.
 
 Density is taken after 32 settling cycles from reset release, by a triangular weight over the next
-256 cycles. dVbe (taken at the end of each preamplifier sampling phase) and Vref are weighted alike, so
-the expected density is 8 <dVbe> / <Vref>.
+256 cycles. dVbe (taken at each of the preamplifier's sampling instants, just before the edge that ends
+its sampling phase) and Vref are weighted alike, so the expected density is 8 <dVbe> / <Vref>.
 """
 
 import numpy as np
@@ -73,25 +73,37 @@ def sample(time, signal, instants):
     return np.interp(instants, time, np.asarray(signal, dtype=float))
 
 
-def settle_residual(time, signal, ends, spacing):
-    """Residual of an exponential tail at each instant in ends, by Aitken's extrapolation.
+def quiet_instants(time, phase, vdd, lead=5e-9):
+    """The preamplifier's sampling instants: lead before each fall of its advanced phase.
 
-    Three samples, spacing apart and ending at each instant, give the tail's final value; the
-    residual is the last sample less that value. A tail that has already died out (no
-    curvature left above the floor) reads zero.
+    The falling edge couples into the emitters through the sampling capacitors, so the instant is
+    taken ahead of the 90 % crossing, while the emitters still hold their quiet values.
     """
-    ends = np.asarray(ends, dtype=float)
-    v0 = sample(time, signal, ends - 2 * spacing)
-    v1 = sample(time, signal, ends - spacing)
-    v2 = sample(time, signal, ends)
-    step1 = v1 - v0
-    step2 = v2 - v1
-    curvature = step2 - step1
-    residual = np.zeros_like(v2)
-    live = (np.abs(curvature) > 1e-12) & (np.abs(step1) > np.abs(step2)) & (step1 * step2 > 0)
-    ratio = step2[live] / step1[live]
-    residual[live] = step2[live] * ratio / (ratio - 1)
-    return residual
+    if lead <= 0:
+        raise ValueError("the instant must lead the edge")
+    return crossings(time, phase, 0.9 * vdd, rising=False) - lead
+
+
+def drift(time, signal, instants, span=100e-9):
+    """How far signal moves over the span that ends at each instant."""
+    instants = np.asarray(instants, dtype=float)
+    return sample(time, signal, instants) - sample(time, signal, instants - span)
+
+
+def wrong_decisions(held, bits, margin):
+    """Comparator decisions against the sign of the input it held, and how many inputs were clear.
+
+    Only inputs larger than margin in magnitude are judged; a smaller one may go either way.
+    """
+    held = np.asarray(held, dtype=float)
+    bits = np.asarray(bits)
+    if held.ndim != 1 or held.shape != bits.shape or held.size == 0:
+        raise ValueError("one held input for each decision")
+    if not np.all((bits == 0) | (bits == 1)) or not np.all(np.isfinite(held)):
+        raise ValueError("garbled decisions or inputs")
+    clear = np.abs(held) > margin
+    wrong = clear & ((held > 0) != (bits == 1))
+    return int(wrong.sum()), int(clear.sum())
 
 
 def worst_abs(*series):
