@@ -16,7 +16,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from sonde.trim import residual  # noqa: E402
 
-TEMPERATURES = [-40, -25, -10, 0, 10, 25, 40, 55, 70, 85, 100, 115, 125]
+# both ends, both trim points and the middle, where a trimmed reading's bow is largest
+TEMPERATURES = [-40, -20, 0, 25, 50, 75, 100, 125]
 
 DECK = """sonde-delta core residual over temperature
 .include {header}
@@ -54,7 +55,8 @@ set num_threads=1
 foreach t {temperatures}
   option temp=$t
   tran 5n $&tstop $&tavg
-  meas tran dvbe avg v(e2,e1) from=$&tavg to=$&tstop
+  let dv = v(e2) - v(e1)
+  meas tran dvbe avg dv from=$&tavg to=$&tstop
   meas tran vr avg v(vref) from=$&tavg to=$&tstop
   echo "point $t $&dvbe $&vr"
   destroy all
