@@ -39,13 +39,21 @@ def load(path, columns=COLUMNS):
     return {name: data[:, index] for index, name in enumerate(columns)}
 
 
+def single_release(time, rstb, threshold):
+    """The one rise of rstb; a second restart inside the run voids its window."""
+    releases = crossings(time, rstb, threshold, rising=True)
+    if releases.size == 0:
+        raise ValueError("rstb never rises: no reset release")
+    if releases.size > 1:
+        times = ", ".join(f"{1e6 * t:.1f}" for t in releases)
+        raise ValueError(f"rstb rises {releases.size} times (at {times} us): the chain restarted during the run")
+    return releases[0]
+
+
 def figures(wave, integrators, vdd, speed):
     time = wave["time"]
     threshold = vdd / 2
-    releases = crossings(time, wave["v(rstb)"], threshold, rising=True)
-    if releases.size == 0:
-        raise ValueError("rstb never rises: no reset release")
-    release = releases[-1]
+    release = single_release(time, wave["v(rstb)"], threshold)
     instants = quiet_instants(time, wave["v(xdut.ph2a)"], vdd)
     instants = instants[instants > release]
     bits = (sample(time, wave["v(bs)"], instants) > threshold).astype(int)

@@ -3,8 +3,11 @@ Design review
 
 The plan of sonde-delta was reviewed twice before circuit work: once against the specification, the
 architecture and the locked rows (R1 to R10), and once more by reading the plan and the specification
-(S1 to S4). Neither review simulated anything. Each case below held for the plan. The table gives its
-severity, the fix that went into the design, and the test or run that covers it. Whether each test has been built and what it has shown is kept in the review table of docs/review.md.
+(S1 to S4). Neither review simulated anything. The first landing of the whole chain was then reviewed
+with simulations of its own (V1 to V7): the chain at tt, 27 C at both speeds, the other corners, and
+single-block decks at slow and fast. Each case below held. The table gives its severity, the fix that
+went into the design (or that it still needs), and the test or run that covers it. Whether each test has
+been built and what it has shown is kept in doc/review.md.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +96,9 @@ severity, the fix that went into the design, and the test or run that covers it.
    * - S3
      - The ratio and residual rows were judged at one speed, though the loop OTA's bias changes by four.
      - serious
-     - The project repeats both rows at low-power speed (ratio_lp, residual_lp in signoff/sonde.toml), at
-       the same limits, corners, temperatures and seeds. The locked rows run at full speed.
-     - ratio_lp and residual_lp rows.
+     - The locked ratio and residual rows now hold at both speeds, at the same limits, corners,
+       temperatures and seeds.
+     - ratio and residual rows.
    * - S4
      - The supply rows read only the analog chain's current, without the decimator.
      - serious
@@ -103,6 +106,52 @@ severity, the fix that went into the design, and the test or run that covers it.
        decimator's power report exists, its part is the budget's 10 uA fast and 3 uA low-power.
      - chain bench: idd_analog_ua, idd_digital_budget_ua and idd_ua. Replacing the budget by the flow's
        figure is listed in signoff/pending.
+
+   * - V1
+     - One chain run took 2342 s of CPU at tt, 27 C, fast, past signoff's 30-minute time-out, with 450
+       accepted timepoints a period. The clock generator's RC-delayed kit inverters made most of them.
+     - serious
+     - A lean clock generator: the clock and two delayed copies feed one gate per phase copy, three edge
+       events per clock edge, single-device drivers, seven flops. klu and Gear integration in the
+       [spice] options.
+     - chain bench prints timepoints_per_period and tran_cpu_s; project row chain_timepoints holds the
+       first at 200 or fewer. The README records each chain run's CPU time.
+   * - V2
+     - dVbe was read at the 50 % point of ph2a's fall, when the edge had already kicked e1 by 180 uV
+       through C1: the expected density was 0.115 %FS low, and emitter_settle_uv read 0.
+     - serious
+     - dVbe, Vref and the bits are taken 5 ns before ph2a's 90 % crossing. emitter_settle_uv is the
+       emitters' worst drift over the 100 ns before that instant.
+     - tests/test_density.py: a synthetic edge kick that the 50 % instant reads and the quiet instant does
+       not; the chain bench's emitter_settle_uv.
+   * - V3
+     - Regular-Vt transmission gates are near threshold at ss, 1.62 V, -40 C between 0.8 and 0.9 V: 31 to
+       876 kohm, so C1 ends 3.3 mV short of e2 and the density misses by 17.5 %FS at slow and fast speed.
+     - serious
+     - lvt gates sized for each node's RC at the slow corner (not done yet).
+     - chain_corners at slow; the settle bench's plate errors at slow.
+   * - V4
+     - The OTA's cascode bias diodes run at 12 to 13 times the cascodes' current density, so the output
+       range shrinks when hot and the preamp's gain error grows to about 1 %.
+     - serious
+     - A cascode bias that tracks the cascodes (not done yet).
+     - chain_corners at fast; each OTA's output range at every corner; the preamp's gain error at fast.
+   * - V5
+     - At slow the tail mirror keeps 83 mV above vdsat (100 mV asked) and I2 R2 is 183 mV (200 mV asked).
+     - serious
+     - Headroom moved from the pair to the tail, with I2 R2 at 200 mV or more at slow (not done yet).
+     - ratio bench: drop_mv and the tail's headroom at slow, -40 and 125 C.
+   * - V6
+     - The preamp reads 0.13 to 0.15 % low at tt, and its output resistance falls at the ends of its swing,
+       so the error grows with temperature and the trim does not remove it.
+     - moderate
+     - Follows from V4's fix.
+     - the preamp's gain error at -40 and 125 C.
+   * - V7
+     - Documents stood in two folders, and the README quoted hand runs with bench current sources.
+     - minor
+     - One folder, doc/. Each figure names the run that made it.
+     - README and doc/.
 
 Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
 ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a

@@ -1,6 +1,7 @@
 import importlib.util
 import os
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -26,3 +27,14 @@ def test_transient_time_is_read_from_the_log(tmp_path):
 def test_missing_doubled_or_garbled_transient_time_fails(tmp_path, text):
     with pytest.raises(ValueError):
         chain_figures.transient_cpu_s(write_log(tmp_path, text))
+
+
+def test_one_release_is_taken_and_a_second_restart_fails():
+    t = np.linspace(0, 700e-6, 7001)
+    rstb = np.where(t > 118e-6, 1.8, 0.0)
+    assert chain_figures.single_release(t, rstb, 0.9) == pytest.approx(118e-6, abs=0.1e-6)
+    rstb[(t > 662e-6) & (t < 678e-6)] = 0.0
+    with pytest.raises(ValueError, match="restarted"):
+        chain_figures.single_release(t, rstb, 0.9)
+    with pytest.raises(ValueError, match="never rises"):
+        chain_figures.single_release(t, np.zeros(t.size), 0.9)

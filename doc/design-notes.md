@@ -16,13 +16,22 @@ L = 4. At widths under 1 um the narrow-width effect made ib3 8% and ib1 4% low a
 Those widths were raised by the measured shortfall. Hand run at tt, 27 C, schematic: ibc 4.58 uA,
 ib0 9.39 uA, ib1 6.27 uA, ib3 4.20 uA at speed 1.
 
-## Comparator decisions wrong inside the modulator (open)
+## Comparator decisions wrong inside the modulator
 
-A hand run of the preamp and modulator with their OTAs, comparator and bs flop, driven by clkgen (tt,
-27 C, speed 1, mu = 0.55, 50 us, bench sources for the emitters, vcm and bias), gave 6 wrong decisions in
-25, the worst for an int2 difference of -0.12 V. The comparator alone decided inputs of 1, 50 and 125 mV of
-either sign correctly. A rerun with a 2 ns maximum step instead of 20 ns gave a different int2 state, so the
-simulation step is suspected but not shown. The cause is not found yet.
+A hand run of the preamp and modulator gave 6 wrong decisions in 25, though the comparator alone decided
+1 mV correctly. With the lean clock generator and Gear integration the chain showed the same fault: 33 of
+249 decisions on an int2 output larger than 5 mV went the wrong way at tt, 27 C, fast, and 39 of 253 at
+low-power (signoff sim chain, method=gear, reltol 1e-3). A hand run of clkgen and the comparator alone
+(tt, 27 C, 150 random inputs from 1 to 200 mV behind 10 kohm and 0.5 pF) gave 46 wrong of 107 inputs
+above 5 mV. In the waveform, the step that holds lat's rise was 0.9 ns long, and in it xn, xp, outn and
+outp all fell together: the whole decision took less than one step, and the solver landed on either
+side. The same run at reltol 1e-4 (trapezoidal) or with a 1 ns maximum step decided every input
+correctly, so the circuit was sound and the simulation was not resolving it.
+
+The comparator's tail is now a weak device (W/L 1/0.5) and each of xn, xp, outn and outp carries a
+34 fF MIM plate, so the decision takes a few ns, which the step control follows. The same hand run then
+gave 1 wrong of 107 (a 27 mV input), and its misses under 5 mV all lay on one side, from the bench's
+one-sided kickback. The chain's own count is printed by the chain bench as comparator_wrong.
 
 ## Preamp gain 0.13 to 0.15 % low (open)
 
@@ -41,3 +50,59 @@ itself came out at 9.99995.
 
 The same run cost about 1.2 s of CPU per simulated microsecond, 73 s for 60 us. The ratio row needs 160
 runs, so its bench must settle in a shorter window or start closer to the settled state.
+
+## Chain run too slow for signoff's time-out: the clock generator
+
+The first clock generator delayed each phase edge by an RC on kit passives between kit inverters, and used
+kit OR gates, multi-finger kit buffers and eight flops (435 MOSFETs). The chain at tt, 27 C, fast took
+2342 s of CPU and 450 accepted timepoints a clock period, past signoff's 30-minute time-out. The
+clock generator alone, driving 100 fF a phase, took 420 timepoints a period at reltol 1e-4 (hand run of
+clkgen with kit models, 20 us). Counting where those timepoints fall showed that each edge event costs
+about 40 to 50 of them, whatever its slope, so the count is set by the number of separate edge events a
+period and by reltol, not by slow ramps alone.
+
+The clock generator was redrawn with as few edge events as the phases need: the clock and two delayed
+copies of it (D and 2D, each a long-channel inverter slewing a MIM plate and a plain inverter) feed one
+NAND or NOR per phase copy, and each output is one wide device a side. It has three events for each
+clock edge (advanced copy falls, late copy falls, the other phase rises) and seven flops. Timepoints are
+listed in the README's results.
+
+## Phase generator: a node name used twice
+
+The first netlist of the new clock generator gave phase 1 stuck at 0.29 V. The restart counter's next-state
+nodes were named n0 and n1, and n1 was also the phase-1 NOR output, so the counter's gate fought the NOR.
+The counter's nodes are now c0 and c1.
+
+## Flops clocked on the wrong edge at ff
+
+With the delays' long-channel gates (about 130 fF) on the flops' clock node, clki's edges slowed at ff,
+1.98 V, 125 C until the kit flops let data through on the falling edge: rstb rose after two cycles
+instead of four, and spd changed half a period early (hand run of clkgen, ff, 20 us). The delays now take
+their own inverter (clkd), and clki drives the flops and the phase gates only. The same run then gave
+rstb's four-cycle restart and spd on the rising edge at tt, ss at 1.62 V and ff at 1.62 and 1.98 V.
+
+## Trapezoidal ringing on the supply in the quiet part of each phase
+
+With the lean clock generator the chain takes 20 ns steps between edge events, far longer than the time
+constant of the 1 ohm supply source into the chain's capacitance. Under the trapezoidal rule that node
+rang from point to point without decay: the supply current alternated between -243 and -407 uA and e1
+between 679.9 and 680.3 mV on successive timepoints (signoff sim chain at tt, 27 C, fast, trapezoidal,
+reltol 1e-3). The sampled dVbe read 60.88 mV, the drift before the sampling instant was 5.2 mV, and the
+density error was 0.25 %FS at 27 C and 0.51 %FS at 125 C. The chain now integrates with Gear's second-order
+method (method=gear in the configuration's [spice] options), which damps the stiff node. The same run
+then gave a drift of 0.2 uV, dVbe 60.73 mV and 0.081 %FS at fast, 0.063 %FS at low-power.
+
+reltol is left at ngspice's default of 1e-3. At 1e-4 the clock generator alone takes about three times as
+many timepoints, because each edge event is resolved more finely. A chain run at 1e-4 with Gear was
+started to compare the density and stopped after 40 minutes unfinished, so the two tolerances have not
+been compared on the chain.
+
+## The chain restarted itself at tt, -40 C, low-power (open)
+
+In the chain run at tt, -40 C, low-power, rstb fell at 662 us and rose again four cycles later, though
+rst_n and speed were steady (signoff sim chain --corner tt --at speed=0 --at temp=-40). Four cycles low
+means that the restart counter was cleared, so one of the rst_n or speed synchronisers changed for a
+cycle. The clock generator alone at the same point with 100 fF a phase ran 1.3 ms without a restart
+(hand run, Gear, default tolerances). The chain's supply and ground through the bench's 1 ohm, and a
+kit flop settling wrongly in a long timestep as the comparator did, are the suspects; neither is shown.
+The chain bench now fails with the times of every release when rstb rises more than once.
