@@ -81,7 +81,13 @@ Other figures:
 | Bias currents at tt, 27 C, speed 1 | ibc 4.58 uA, ib0 9.39 uA, ib1 6.27 uA, ib3 4.20 uA | hand run of cells/bias.spice with diode loads | schematic |
 
 The first landing's chain took 2342 s of CPU and 450 timepoints a period at tt, 27 C, fast; doc/design-notes.md
-tells what changed. CI's wall time is printed by .ci/run at its end.
+tells what changed. In CI (`bash .ci/run` on a clean clone, eight cores) the same twelve chain runs gave the
+same figures, with 820 to 2040 s of transient CPU each (the most at tt, -40 C), and the whole of CI took
+4007 s of wall time, past the 30 minutes it aims at.
+
+The residual bench (sensor, bias and clocks, eight temperatures, two-point trim at 0 and 100 C, schematic)
+gave 0.545 C at tt, 0.455 C at slow, 0.712 C at fast and low-power and 8.98 C at fast and fast speed in that
+CI run, against a limit of 0.5 C that the specification states for the extracted core.
 
 ## Commands
 

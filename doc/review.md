@@ -15,7 +15,7 @@ has been run so far, and says so where nothing has.
 | R7 ratio budget worked at 27 C | ratio row at slow, -40 and 125 C; ratio bench prints drop_mv | Not run yet. |
 | R8 preamp the slowest settler | preamp OTA biased at 90 uA; settle bench prints preamp_err_pct | The settle bench is not written yet. |
 | R9 int1 offset missing from the budget | mismatch run of the chain's density offset over seeds (make target) | Not run yet. |
-| R10 CI time | .ci/run prints its wall time | Printed by each CI run. One chain run costs 18 to 25 minutes of CPU, so the chain bench has a 60-minute time-out. |
+| R10 CI time | .ci/run prints its wall time | 4007 s on a clean clone with eight cores, past the 30-minute aim. One chain run costs 14 to 34 minutes of CPU there, so the chain bench has a 60-minute time-out. |
 | S1 decimator needs spd and rstb | sonde's spd and rstb pins, loaded in the chain bench | The chain runs with both pins loaded. The decimator is not built yet. |
 | S2 integrators' margin in the holding phase | stability bench in both phases | Not built yet. |
 | S3 ratio and residual at one speed | locked ratio and residual rows at both speeds | Both rows stand in signoff/pending (no layout, no ratio bench). |
