@@ -6,32 +6,25 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
-COLUMNS = ["time", "v(xdut.xmodulator.o1p)", "v(xdut.xmodulator.o1n)", "v(xdut.xmodulator.o2p)",
-           "v(xdut.xmodulator.o2n)", "v(bs)"]
+from chain_figures import INTEGRATOR_COLUMNS, load  # noqa: E402
 
 
 def main(run_dir, png, label):
-    path = f"{run_dir}/chain_integrators.dat"
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header != COLUMNS:
-        raise SystemExit(f"{path}: columns {header}, expected {COLUMNS}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS):
-        raise SystemExit(f"{path}: garbled data")
+    wave = load(f"{run_dir}/chain_integrators.dat", INTEGRATOR_COLUMNS)
+    int1 = wave["v(xdut.xmodulator.o1p)"] - wave["v(xdut.xmodulator.o1n)"]
+    int2 = wave["v(xdut.xmodulator.o2p)"] - wave["v(xdut.xmodulator.o2n)"]
 
     # show the last 100 us of the run
-    time = data[:, 0]
+    time = wave["time"]
     keep = time > time[-1] - 100e-6
     time_us = time[keep] * 1e6
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 5))
-    axes[0].plot(time_us, data[keep, 1] - data[keep, 2])
+    axes[0].plot(time_us, int1[keep])
     axes[0].set_ylabel("int1 (V)")
-    axes[1].plot(time_us, data[keep, 3] - data[keep, 4])
+    axes[1].plot(time_us, int2[keep])
     axes[1].set_ylabel("int2 (V)")
-    axes[2].plot(time_us, data[keep, 5])
+    axes[2].plot(time_us, wave["v(bs)"][keep])
     axes[2].set_ylabel("bs (V)")
     axes[2].set_xlabel("time (us)")
     figure.suptitle(f"whole chain, {label} (schematic)")
