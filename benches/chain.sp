@@ -18,6 +18,12 @@ vreference reference 0 {vref}
 rreference reference vref 50
 vclock clock 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclock clock clk 50
+* timestep guide: ngspice at times drops the clock source's next breakpoint and crosses a whole clock
+* edge in one step after a long quiet one (up to 2 ns at low-power), and a kit flop can then land in the
+* wrong state. This source, loading only its own resistor, puts a breakpoint 1 ns before each clock edge,
+* so every edge starts from a short step. Its other two corners fall on the clock's own.
+vguide guide 0 pulse(0 1 {period / 2 - 1n} 1n 1n {period / 2 - 1n} {period})
+rguide guide 0 1k
 vspeed speedsrc 0 pwl(0 0 10u {speed * vdd})
 rspeed speedsrc speed 1k
 vreset resetsrc 0 pwl(0 0 100u 0 100.001u {vdd})

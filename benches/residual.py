@@ -35,6 +35,9 @@ vreference reference 0 {{vref}}
 rreference reference vref 50
 vclock clock 0 pulse(0 {{vdd}} {{period / 2}} 1n 1n {{period / 2 - 1n}} {{period}})
 rclock clock clk 50
+* timestep guide, as in the chain bench: a breakpoint 1 ns before each clock edge
+vguide guide 0 pulse(0 1 {{period / 2 - 1n}} 1n 1n {{period / 2 - 1n}} {{period}})
+rguide guide 0 1k
 vspeed speedsrc 0 pwl(0 0 10u {{speed * vdd}})
 rspeed speedsrc speed 1k
 vreset resetsrc 0 pwl(0 0 100u 0 100.001u {{vdd}})

@@ -97,12 +97,79 @@ many timepoints, because each edge event is resolved more finely. A chain run at
 started to compare the density and stopped after 40 minutes unfinished, so the two tolerances have not
 been compared on the chain.
 
-## The chain restarted itself at tt, -40 C, low-power (open)
+## The chain restarted itself at tt, -40 C, low-power: a clock edge crossed in one step
 
 In the chain run at tt, -40 C, low-power, rstb fell at 662 us and rose again four cycles later, though
-rst_n and speed were steady (signoff sim chain --corner tt --at speed=0 --at temp=-40). Four cycles low
-means that the restart counter was cleared, so one of the rst_n or speed synchronisers changed for a
-cycle. The clock generator alone at the same point with 100 fF a phase ran 1.3 ms without a restart
-(hand run, Gear, default tolerances). The chain's supply and ground through the bench's 1 ohm, and a
-kit flop settling wrongly in a long timestep as the comparator did, are the suspects; neither is shown.
-The chain bench now fails with the times of every release when rstb rises more than once.
+rst_n and speed were steady (signoff sim chain --corner tt --at speed=0 --at temp=-40). The same deck run
+by hand to 700 us with the clock generator's nodes saved showed the cause: at the clock's rising edge at
+654 us, all three speed flops (sp1, sp2, sp3, each with D = 0) went to 1 together, and their shift out
+(sp2 and sp3 differing for a cycle) pulled go low for one cycle and rstb low for four. Inside sp1 the
+master's stored node fell from 1.8 to 0.06 V within one 0.52 ns step that held the whole clock edge;
+physically no flop can take a 1 with 0 at every input.
+
+Normally ngspice lands on the clock source's breakpoint at the start of each edge and then takes steps of
+0.1 ns and less through it. At some edges the source's next breakpoint (the end of its 1 ns rise) was not
+in ngspice's table, and the first step after the edge was a tenth of the step before it: 0.5 to 2 ns at
+low-power, where the quiet steps reach 160 ns. Counting steps that cross the clock's mid level in a hand
+run to 240 us (tt, -40 C, low-power): 13 of 119 edges were crossed in steps over 0.2 ns, up to 2.0 ns,
+and three edges had no point inside their ramp; at fast speed (40 ns quiet steps, tt, 27 C, 150 us) the
+longest crossing step was 0.63 ns. Step control by truncation error does not catch this: after a long
+quiet step its divided differences see little, and each kit device's own charge is below ngspice's
+charge tolerance of 10 fC.
+
+Tried first: a 34 fF MIM plate on the flops' clock and on each flop output, as on the comparator's nodes.
+The same point then restarted earlier, at 234 us (signoff sim chain at tt, -40 C, low-power): the step
+that crossed the edge was still accepted. The plates were removed. Tried: ngspice's minbreak option at
+1e-15; the run's timepoints did not change at all.
+
+Fix, in the chain bench: a second pulse source, loading only its own resistor, with one corner 1 ns
+before each clock edge and its other corners on the clock's own. Each edge now starts from a step of at
+most 1 ns, so the first step into it is 0.1 ns or less. Hand run to 240 us at tt, -40 C, low-power: no
+edge crossed in a step over 0.4 ns, no edge without points inside it, no flop changed, and 3 % more
+timepoints than without the guide (guide on the rising edges only; the bench guides both). The whole
+chain bench with the guide on both edges (signoff sim chain, tt, low-power): at -40 C one release of rstb,
+0.060 %FS, 263 timepoints a period, 1330 s of CPU; at 27 C 0.093 %FS and 211 timepoints a period, 13
+more than the run without the guide, so chain_timepoints is now missed at low-power. The residual and
+startup benches carry the same guide.
+
+
+## Held operating points pulled off by leakage through 1 Tohm anchors
+
+The stability bench follows design review R4: a clocked transient to steady state, the clock held in one
+phase, and each capacitor-only node (CMFB control nodes, virtual grounds) anchored to its transient value.
+Through 1 Tohm, switch leakage and gmin pulled the CMFB node 0.18 V and the virtual grounds about 0.1 V off
+their transient values at tt; gmin stepping failed, the OTAs railed and the loop gains came out near 0.1
+(signoff sim stability at tt, fast). The anchors are now 1 kohm in series with 1 MH: stiff at DC, absent
+from the AC runs. Plain 1 Mohm anchors read 1 to 2 deg high at quarter bias. The held operating point
+also leaves the comparator's latches and the flops metastable, and their crossover current moved vdd by
+54 uV and int2's output common mode by 8.6 mV, so the supply is held at its transient value there. The
+ratio bench, which takes no transient, anchors the loop OTA's CMFB node through 1/(2 Cs f), what the
+switched capacitors look like when clocked, and bisects the anchor's voltage onto the CMFB's charge
+balance; through 1 Tohm the node sat 40 mV off at -40 C from off-switch leakage.
+
+## Sensor loop phase margin 38 deg at tt, fast (open)
+
+The stability bench gives the sensor loop 37.9 deg at tt, full bias (crossover 23.5 MHz), 30.5 deg at
+fast and 53.3 deg at tt, quarter bias (signoff sim stability, schematic). A differential kick on g1 and
+g2 in a plain transient, with no anchors, rang with a damping ratio of about 0.3, which agrees. The s1
+node (R1 = 10 Ru, about 67 kohm, in parallel with 1/gm of M1) carries the loop OTA's 50/2.5 input gate,
+about 0.7 pF: a pole near 30 MHz, with the OTA's fold-node pole near it. A trial with ideal capacitors of
+1 and 2 pF on each of g1 and g2 gave 63.6 and 72.6 deg at tt, fast (11 and 7.1 MHz crossover), 70.7 deg
+at fast with 2 pF. Not yet in cells/sensor.spice: the chain's emitter settling and the startup row must
+be run again with it.
+
+## Sensor legs held off regulation through reset (open)
+
+The startup row is missed at low-power (126.9 us at tt, 121.4 at slow, 114 at fast; signoff sim
+startup). rstb precharges the loop OTA's CMFB node for the whole reset (design review R5), so the loop's
+outputs sit near the lower rail and I1 and I2 read 10 % and 2 % high until rstb rises, two and four cycles
+after rst_n: 24 us at low-power. Each case is then reset release, restart and about 10 us. With the loop
+OTA's rstb tied high, a trial copy of the deck gave 3.9 to 10.5 us at tt, fast and 5.5 to 30.8 us at
+slow, low-power: the bias start-up alone brings the loop up. Not yet in the cell.
+
+## Settling measures that started on a clock breakpoint
+
+The settle bench's first searches started exactly on a clock edge and ngspice's meas reported a crossing
+before the search's start; the searches now start a quarter period early. At the bench's first maximum
+step of period/25 the settling times moved by up to a factor of two and the preamp's error by about 10 %;
+at period/200 slow, fast speed agrees with a reltol 1e-5 run (0.0175 %, 164 and 409 ns).
