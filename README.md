@@ -33,44 +33,60 @@ always restarts it on the same clock edge as the analog blocks.
 
 ## Results
 
-Figures from the whole chain on transistors (schematic, with junction areas and estimated wire loads),
-each from one `signoff sim signoff/sonde.toml chain` run at the corner, speed and temperature given, with
-the configuration's options (Gear integration, klu, ngspice's default tolerances, one thread). Density
-error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256 weighted cycles;
-its limit is 0.5 %FS.
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 094504e, empty HOME,
+eight cores), that is `signoff run signoff/sonde.toml` whole, and are schematic figures: every block on
+transistors, with junction areas and estimated wire loads, under the configuration's options (Gear
+integration, klu, ngspice's default tolerances, one thread a run). That run printed SIGNOFF OPEN: every
+row not met stands in signoff/pending. CI took 3630 s of wall time, past the 30 minutes it aims at.
+
+### The whole chain
+
+Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
+weighted cycles; its limit is 0.5 %FS. The chain bench puts a breakpoint 1 ns before each clock edge
+(doc/design-notes.md tells why).
 
 | Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital budget) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | 0.048 | 0.4173 / 0.4178 | 46.98 | 253.0 + 10 | 243 | 1305 |
-| tt, 1.8 V, 27 C | fast | 0.069 | 0.5393 / 0.5400 | 60.73 | 327.5 + 10 | 182 | 1270 |
-| tt, 1.8 V, 125 C | fast | 0.390 | 0.7180 / 0.7219 | 81.19 | 430.1 + 10 | 176 | 1192 |
-| tt, 1.8 V, -40 C | low-power | no figure: the chain restarted at 662 us | - | - | - | 263 | - |
-| tt, 1.8 V, 27 C | low-power | 0.099 | 0.5390 / 0.5400 | 60.73 | 128.0 + 3 | 198 | 1146 |
-| tt, 1.8 V, 125 C | low-power | 0.135 | 0.7206 / 0.7219 | 81.19 | 170.8 + 3 | 194 | 1080 |
-| slow (ss, 1.62 V, -40 C) | fast | 18.347 | 0.2293 / 0.4128 | 46.43 | 200.2 + 10 | 183 | 1384 |
-| slow (ss, 1.62 V, -40 C) | low-power | 0.627 | 0.4109 / 0.4172 | 46.92 | 75.3 + 3 | 203 | 1281 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.519 | 0.7207 / 0.7259 | 81.64 | 602.1 + 10 | 180 | 1281 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7247 / 0.7259 | 81.64 | 247.7 + 3 | 192 | 1123 |
+| tt, 1.8 V, -40 C | fast | 0.042 | 0.4173 / 0.4178 | 46.98 | 253.0 + 10 | 243 | 1734 |
+| tt, 1.8 V, 27 C | fast | 0.063 | 0.5394 / 0.5400 | 60.73 | 327.5 + 10 | 195 | 1113 |
+| tt, 1.8 V, 125 C | fast | 0.390 | 0.7180 / 0.7219 | 81.19 | 430.2 + 10 | 189 | 1047 |
+| tt, 1.8 V, -40 C | low-power | 0.060 | 0.4172 / 0.4178 | 46.98 | 97.8 + 3 | 263 | 1484 |
+| tt, 1.8 V, 27 C | low-power | 0.093 | 0.5391 / 0.5400 | 60.73 | 128.0 + 3 | 211 | 966 |
+| tt, 1.8 V, 125 C | low-power | 0.135 | 0.7206 / 0.7219 | 81.19 | 170.8 + 3 | 197 | 847 |
+| slow (ss, 1.62 V, -40 C) | fast | 18.353 | 0.2293 / 0.4128 | 46.43 | 200.2 + 10 | 183 | 959 |
+| slow (ss, 1.62 V, -40 C) | low-power | 0.615 | 0.4110 / 0.4172 | 46.92 | 75.3 + 3 | 196 | 810 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.519 | 0.7207 / 0.7259 | 81.64 | 602.1 + 10 | 191 | 923 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.131 | 0.7246 / 0.7259 | 81.64 | 247.7 + 3 | 204 | 775 |
 
-The runs at 27 and 125 C and at slow and fast shared eight cores ten to a machine, and the two at tt,
--40 C ran three to a machine, so their CPU times are longer than a run alone. The comparator made no
-wrong decision on an int2 output over 5 mV in any run that gave figures (comparator_wrong = 0 of 240 to
-246 judged). Runs: `signoff sim signoff/sonde.toml chain --corner tt --at speed=0,1 --at
-temp=-40,27,125`, whose two cold runs hit the 30-minute time-out then in force and were run again with
-`--at temp=-40` under the present hour; `--corner slow --at speed=0,1 --at temp=-40`; and `--corner fast
---at speed=0,1 --at temp=125`.
+The comparator made no wrong decision on an int2 output over 5 mV in any run (comparator_wrong = 0 of
+238 to 248 judged), and rstb rose once in each. The CPU times are those of runs sharing eight cores with
+the rest of CI. `signoff sim signoff/sonde.toml chain --corner tt --at speed=0 --at temp=-40` runs one
+point alone.
 
-What is met and what is not:
-- function_tt is met at five of its six points. At tt, -40 C, low-power, rstb fell at 662 us and rose
-  again four cycles later, with rst_n and speed steady, so the run has only 155 cycles after its last
-  release and gives no figure. The same clock generator alone at that point (1.3 ms) shows no such
-  restart; the cause is not found, and the row stands in signoff/pending.
-- chain_corners misses at slow (V3 of the review: regular-Vt switches near threshold at ss, 1.62 V,
-  -40 C) and at fast with fast speed (V4: the OTAs' output range when hot). Both stand in
-  signoff/pending with their figures.
+- function_tt is met at all six points (worst 0.390 %FS, tt, 125 C, fast).
+- chain_corners misses at slow (V3 of the review of the first landing: regular-Vt switches near
+  threshold at ss, 1.62 V, -40 C) and at fast with fast speed (V4: the OTAs' output range when hot).
 - supply_fast and supply_lp are met at tt, 1.8 V, 27 C with the decimator's budgeted 10 and 3 uA.
-- chain_timepoints (200 or fewer a period) is met at tt, 27 and 125 C and at fast. It is missed at tt,
-  -40 C (243 and 263) and at slow, low-power (203).
+- chain_timepoints (200 or fewer a period) is missed at tt, 27 C, low-power (211), at tt, -40 C (243 and
+  263) and at fast, low-power (204).
+
+### The other benches
+
+| Row (bench) | Figures, tt / slow / fast, low-power then fast speed | Limit | Status |
+|---|---|---|---|
+| ratio (ratio.sp, 40 seeds a point) | slow only: mean -/+ 3 sigma 9.819 to 10.174 at -40 C, fast speed (worst); 9.825 to 10.168 low-power; 9.886 to 10.111 at 125 C | 9.8 to 10.2 | met |
+| residual (residual.py, two-point trim at 0 and 100 C) | 0.544, 0.545 / 0.453, 0.455 / 0.711, 0.711 C | 0.5 C | missed at tt and fast; the row asks for the drawn core |
+| pm_loop (stability.sp) | 53.3, 37.9 / 55.8, 43.3 / 47.5, 30.5 deg | 55 deg | missed except at slow, low-power |
+| pm_preamp (stability.sp, worse of two phases) | 85.5, 84.5 / 94.1, 82.9 / 85.1, 84.5 deg | 55 deg | met; slow stands on an operating point that misses R4's 10 mV |
+| pm_int1 (stability.sp, worse of two phases) | 78.9, 80.5 / 75.9, 73.9 / 77.0, 75.8 deg | 55 deg | met; likewise at slow |
+| pm_int2 (stability.sp, worse of two phases) | 73.6, 71.8 / 72.9, 73.6 / 72.6, 69.4 deg | 55 deg | met; likewise at slow |
+| cm_mismatch_loop, _preamp, _int1, _int2 (stability.sp, project rows) | 0.01 to 4.6 mV except at slow: preamp 161 mV (low-power), int1 387 mV (fast speed), int2 24 and 104 mV | 10 mV | missed at slow (V3) |
+| startup (startup.sp, worst of 10 us and 1 ms ramps, clock 50 us late, speed toggle) | 126.8, 99.3 / 121.4, 98.2 / 118.0, 96.9 us | 100 us | missed at low-power |
+| settling (settle.sp, slow, 125 C) | int1 0 and 1.5e-5 %; preamp 6e-5 and 0.017 % | 0.05 % | met |
+
+Further figures of those runs: the ratio bench's I2 R2 (drop_mv) averages 181.5 mV at slow, -40 C against
+the 200 mV of design review R7, and the tail mirror's headroom 108 mV; the settle bench gives the
+preamp's gain error as -0.15 % at low-power and -0.84 % at fast speed at slow, 125 C (review V6).
 
 Other figures:
 
@@ -81,13 +97,7 @@ Other figures:
 | Bias currents at tt, 27 C, speed 1 | ibc 4.58 uA, ib0 9.39 uA, ib1 6.27 uA, ib3 4.20 uA | hand run of cells/bias.spice with diode loads | schematic |
 
 The first landing's chain took 2342 s of CPU and 450 timepoints a period at tt, 27 C, fast; doc/design-notes.md
-tells what changed. In CI (`bash .ci/run` on a clean clone, eight cores) the same twelve chain runs gave the
-same figures, with 820 to 2040 s of transient CPU each (the most at tt, -40 C), and the whole of CI took
-4007 s of wall time, past the 30 minutes it aims at.
-
-The residual bench (sensor, bias and clocks, eight temperatures, two-point trim at 0 and 100 C, schematic)
-gave 0.545 C at tt, 0.455 C at slow, 0.712 C at fast and low-power and 8.98 C at fast and fast speed in that
-CI run, against a limit of 0.5 C that the specification states for the extracted core.
+tells what changed.
 
 ## Commands
 

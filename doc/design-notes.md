@@ -108,8 +108,9 @@ master's stored node fell from 1.8 to 0.06 V within one 0.52 ns step that held t
 physically no flop can take a 1 with 0 at every input.
 
 Normally ngspice lands on the clock source's breakpoint at the start of each edge and then takes steps of
-0.1 ns and less through it. At some edges the source's next breakpoint (the end of its 1 ns rise) was not
-in ngspice's table, and the first step after the edge was a tenth of the step before it: 0.5 to 2 ns at
+0.1 ns and less through it. At some edges the source's next breakpoint (the end of its 1 ns rise) was evidently
+missing from ngspice's table, as steps crossed it, and the first step after the edge matched a tenth of
+the step before it: 0.5 to 2 ns at
 low-power, where the quiet steps reach 160 ns. Counting steps that cross the clock's mid level in a hand
 run to 240 us (tt, -40 C, low-power): 13 of 119 edges were crossed in steps over 0.2 ns, up to 2.0 ns,
 and three edges had no point inside their ramp; at fast speed (40 ns quiet steps, tt, 27 C, 150 us) the
@@ -132,6 +133,10 @@ chain bench with the guide on both edges (signoff sim chain, tt, low-power): at 
 more than the run without the guide, so chain_timepoints is now missed at low-power. The residual and
 startup benches carry the same guide.
 
+The residual bench, which runs the same clocks, gave 8.98 C at fast, fast speed before it carried the
+guide, with dVbe at 0 and 75 C about 1.1 mV off the line of its neighbours; with the guide the same point
+gives 0.711 C (CI runs of signoff run before and after). Those two temperatures' runs were very likely
+crossing clock edges in single steps too; that was not examined point by point.
 
 ## Held operating points pulled off by leakage through 1 Tohm anchors
 
