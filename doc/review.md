@@ -10,7 +10,7 @@ has been run so far, and says so where nothing has.
 | R2 sampling charge at the emitters | chain bench: dVbe taken at the preamp's sampling instants, emitter_settle_uv | emitter_settle_uv is 0.01 to 2.4 uV at tt and fast, 3.2 uV at slow, low-power, and 230 uV at slow, fast speed, where the input switches are too slow (V3). |
 | R3 pfet_01v8 pair has no headroom cold | pfet_01v8_lvt pair in cells/sensor_core.spice; ratio row at slow, -40 C; startup row; ratio bench prints headroom_mv | Ratio bench at slow, -40 C, 40 seeds (signoff sim ratio --corner slow, schematic): ratio 9.9964 +/- 3 x 0.059, within 9.8 to 10.2; the tail mirror's Vsd less vdsat is 108 mV on average and 73 mV at the worst seed. |
 | R4 AC benches without an operating point | stability bench: held phase, capacitor-only nodes anchored to the transient, Tian loop breaking, cm_mismatch_*_mv with project rows failing above 10 mV, a common-mode kick for each CMFB loop | CI run of signoff run (schematic): mismatch 0.01 to 4.6 mV at tt and fast; 24 to 387 mV at slow for preamp, int1 and int2, whose phases do not settle there (V3), so those three rows stand in signoff/pending. The anchors are 1 kohm in series with 1 MH in the held operating point instead of 1 Tohm: at 1 Tohm, switch leakage and gmin pulled the nodes 0.1 to 0.18 V off. |
-| R5 zero-current state of the sensor loop | phases running from power-up (cells/clkgen.spice), rstb precharge of each CMFB node (cells/ota.spice), bias start-up (cells/bias.spice); startup bench (10 us and 1 ms ramps, clock 50 us late, speed toggle) | CI run of signoff run (schematic): met at fast speed at every corner (96.9 to 99.3 us), missed at low-power (118 to 126.8 us): rstb holds the loop OTA's CMFB node for the whole reset, so the legs settle only after the restart ends. Stands in signoff/pending. |
+| R5 zero-current state of the sensor loop | phases running from power-up (cells/clkgen.spice), rstb precharge of each CMFB node (cells/ota.spice), bias start-up (cells/bias.spice); startup bench (10 us and 1 ms ramps, clock 50 us late, speed toggle) | CI run of signoff run (schematic): met at fast speed at every corner (96.9 to 99.3 us), missed at low-power (118 to 126.8 us): rstb holds the loop OTA's CMFB node for the whole reset, so the legs settle only after the restart ends. Stands in signoff/pending. The 1 ms ramp case starts its clock at 900 us, 90 % of the way up, not with the supply: clocked from the start that ramp alone took some 700 s of CPU at fast speed. |
 | R6 speed change in mid-conversion | clkgen restarts on a change of spd; startup bench speed toggle; logic bench | CI run: the legs recover within 7.9 to 40.8 us of a speed toggle at every corner. The logic bench is not built yet. |
 | R7 ratio budget worked at 27 C | ratio row at slow, -40 and 125 C, both speeds, 40 seeds; ratio bench prints drop_mv | Ratio row met on the schematic, worst bound 9.819 (slow, -40 C, fast speed). I2 R2 is 181.5 mV on average at slow, -40 C (152 mV at the worst seed), short of 200 mV, and the loop offset sigma is about 1.0 mV against 0.6 mV. |
 | R8 preamp the slowest settler | preamp OTA biased at 90 uA; settle bench prints preamp_err_pct | Settle bench at slow, 125 C (signoff sim settle, schematic): int1 0.000015 %, preamp 0.017 % at fast speed; int1 0 %, preamp 0.00006 % at low-power. The same bench at slow, -40 C gives 12.3 % (V3). |
