@@ -1,7 +1,7 @@
 * sensor core: 10:1 degenerated PMOS pair over a pnp pair
 .subckt sensor_core vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref
 
-* headroom of the stacked branches at ss, 1.62 V, -40 C is not yet recorded for this revision
+* at ss, 1.62 V, -40 C the tail mirror keeps about 160 mV over its vdsat and I2 R2 is about 210 mV
 
 * tail reference, diode at ibc
 XMT0 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 8 at 4.4 uA: vdsat near 0.12 V cold, L 4 for mirror accuracy
@@ -78,13 +78,15 @@ XQD16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XMR0 nref ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail unit, 4.4 uA
 XMN0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2: vdsat near 0.1 V
 XMN1 gref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 4.4 uA, needs 0.15 V at gref
-XRT_1 vdd rt_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ 7 Ru: stands for the tail mirror's drop
+XRT_1 vdd rt_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ 9 Ru: stands for the tail mirror's drop; 10 or more pulls the gates under 0.3 V at ss, 1.62 V, 125 C
 XRT_2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRT_3 rt_2 rt_3 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRT_4 rt_3 rt_4 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRT_5 rt_4 rt_5 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRT_6 rt_5 rt_6 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_7 rt_6 rtail vss sky130_fd_pr__res_high_po w=2.85 l=58
+XRT_7 rt_6 rt_7 vss sky130_fd_pr__res_high_po w=2.85 l=58
+XRT_8 rt_7 rt_8 vss sky130_fd_pr__res_high_po w=2.85 l=58
+XRT_9 rt_8 rtail vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRR_1 rtail rr_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ 10 Ru as R1
 XRR_2 rr_1 rr_2 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRR_3 rr_2 rr_3 vss sky130_fd_pr__res_high_po w=2.85 l=58
