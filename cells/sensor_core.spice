@@ -4,9 +4,9 @@
 * at ss, 1.62 V, -40 C the tail mirror keeps about 160 mV over its vdsat and I2 R2 is about 210 mV
 
 * tail reference, diode at ibc
-XMT0 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 8 at 4.4 uA: vdsat near 0.12 V cold, L 4 for mirror accuracy
+XMT0 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 8 at 4.9 uA: vdsat near 0.12 V cold, L 4 for mirror accuracy
 
-* tail mirror, ten units to 44 uA
+* tail mirror, ten units to 49 uA
 XMT1 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit as MT0
 XMT2 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT3 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -31,10 +31,10 @@ XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XR1_10 r1_9 s1 vss sky130_fd_pr__res_high_po w=2.85 l=58
 
 * degeneration R2 = Ru, tail to s2
-XR2 tail s2 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ I2 R2 = 260 mV at 40 uA, tt
+XR2 tail s2 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ I2 R2 near 300 mV at 45 uA, tt
 
 * pair M1 : M2 = 1 : 10 units, wells on the tail
-XM1 d1 g1 s1 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16 at 4 uA: gate near 0.4 V cold, lvt for headroom
+XM1 d1 g1 s1 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16 at 4.5 uA: gate near 0.4 V cold, lvt for headroom
 XM2_1 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as M1
 XM2_2 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2_3 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -75,9 +75,9 @@ XQD15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * replica leg for the loop's common mode: vdd, tail drop, R1, M1 unit
-XMR0 nref ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail unit, 4.4 uA
+XMR0 nref ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail unit, 4.9 uA
 XMN0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2: vdsat near 0.1 V
-XMN1 gref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 4.4 uA, needs 0.15 V at gref
+XMN1 gref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 4.9 uA, needs 0.15 V at gref
 XRT_1 vdd rt_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ 9 Ru: stands for the tail mirror's drop; 10 or more pulls the gates under 0.3 V at ss, 1.62 V, 125 C
 XRT_2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=2.85 l=58
 XRT_3 rt_2 rt_3 vss sky130_fd_pr__res_high_po w=2.85 l=58
