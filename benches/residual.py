@@ -1,7 +1,7 @@
 """Residual bench: the core's 8 dVbe / Vref from -40 to 125 C, after a two-point trim at 0 and 100 C.
 
-The sensor runs in its loop with its bias and clocks, one transient a temperature in one ngspice run.
-dVbe is averaged over ten clock periods once the loop has settled.
+The sensor runs in its loop with its bias, the clocks held in phase 2, at a held operating point a
+temperature (design review R4): the loop OTA's CMFB node is anchored to its clocked charge balance.
 """
 
 import os
@@ -19,48 +19,68 @@ from sonde.trim import residual  # noqa: E402
 # both ends, both trim points and the middle, where a trimmed reading's bow is largest
 TEMPERATURES = [-40, -20, 0, 25, 50, 75, 100, 125]
 
-DECK = """sonde-delta core residual over temperature
+DECK = """sonde-delta core residual over temperature, clocks held in phase 2
 .include {header}
 .include {netlist}
 {sensor}
-.param period = {{1u + 3u * (1 - speed)}}
-.csparam tstop = {{150u + 10 * period}}
-.csparam tavg = {{150u}}
 
 * supply, reference and pins through their source impedances
-vsupply supply 0 pwl(0 0 10u {{vdd}})
+vsupply supply 0 {{vdd}}
 rsupply supply vdd 1
 vground vss 0 0
 vreference reference 0 {{vref}}
 rreference reference vref 50
-vclock clock 0 pulse(0 {{vdd}} {{period / 2}} 1n 1n {{period / 2 - 1n}} {{period}})
-rclock clock clk 50
-* timestep guide, as in the chain bench: a breakpoint 1 ns before each clock edge
-vguide guide 0 pulse(0 1 {{period / 2 - 1n}} 1n 1n {{period / 2 - 1n}} {{period}})
-rguide guide 0 1k
-vspeed speedsrc 0 pwl(0 0 10u {{speed * vdd}})
-rspeed speedsrc speed 1k
-vreset resetsrc 0 pwl(0 0 100u 0 100.001u {{vdd}})
-rreset resetsrc rst_n 1k
+vspeed speedsrc 0 {{speed * vdd}}
+rspeed speedsrc spd 1k
 
-* clocks, bias and the sensor, its emitters loaded by the preamplifier's input switches
-xclkgen vdd vss clk rst_n speed ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb spd clkgen
+* clocks held in phase 2 with the restart over, as the clock generator leaves them
+vph1 ph1 0 0
+vph1b ph1b 0 {{vdd}}
+vph2 ph2 0 {{vdd}}
+vph2b ph2b 0 0
+vrstb rstb 0 {{vdd}}
+
+* bias and the sensor, the bias's other OTA currents into rough stand-ins for the OTAs' input diodes
 xbias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm bias
-xsensor vdd vss ibc ib3 ph1 ph1b ph2 ph2b rstb e1 e2 sensor
-ce1 e1 vss 50f
-ce2 e2 vss 50f
+xsensor vdd vss ibc ib3 ph1 ph1b ph2 ph2b e1 e2 sensor
 rib0 vdd ib0 100k
 rib1 vdd ib1 100k
 rib2 vdd ib2 100k
+
+* The loop OTA's CMFB node touches only capacitors and gates while the clocks are held. Clocked, its two
+* 50 fF sampling capacitors act as 1 / (2 Cs f) toward vbn + output CM - vcmref, so the anchor is that
+* resistance, and the control section bisects its source onto that target at each temperature.
+.param ranchor = {{(1u + 3u * (1 - speed)) / 100f}}
+vanchor anchor 0 0.6
+ranchor anchor xsensor.xloop.cmc {{ranchor}}
 
 .control
 set num_threads=1
 foreach t {temperatures}
   option temp=$t
-  tran 5n $&tstop $&tavg
-  let dv = v(e2) - v(e1)
-  meas tran dvbe avg dv from=$&tavg to=$&tstop
-  meas tran vr avg v(vref) from=$&tavg to=$&tstop
+
+  * bisect the anchor to 1 uV: the CMFB's charge balance error rises with it
+  set low = 0
+  set high = 2
+  repeat 21
+    let anchor = ($low + $high) / 2
+    alter vanchor dc = anchor
+    op
+    let error = anchor - v(xsensor.xloop.vbn) - (v(xsensor.g1) + v(xsensor.g2)) / 2 + v(xsensor.gref)
+    if error gt 0
+      set high = "$&anchor"
+    else
+      set low = "$&anchor"
+    end
+    destroy all
+  end
+
+  * take dVbe at the middle of the last bracket
+  let anchor = ($low + $high) / 2
+  alter vanchor dc = anchor
+  op
+  let dvbe = v(e2) - v(e1)
+  let vr = v(vref)
   echo "point $t $&dvbe $&vr"
   destroy all
 end

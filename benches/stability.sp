@@ -38,7 +38,9 @@ xbias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm bias
 
 * sensor block, broken at the loop OTA's outputs
 xcore vdd vss ibc g1c g2c s1 s2 e1 e2 e1 e2 gref sensor_core
-xloop vdd vss s2 s1 g1 g2 gref ib3 ph1 ph1b ph2 ph2b rstb ota
+xloop vdd vss s2 s1 g1 g2 gref ib3 ph1 ph1b ph2 ph2b vdd ota
+xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 vbreak1 g1c g1 dc 0 ac 0
 vbreak2 g2c g2 dc 0 ac 0
 
