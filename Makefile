@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/sonde.toml
 
-.PHONY: setup convert test pytest signoff lock clean
+.PHONY: setup convert test pytest signoff lock clean crossings offset-mismatch
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,26 @@ signoff: $(PY)
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# each block's shortest bench once at each crossing of the specification's ranges, fast speed, nominal
+# devices; slow and cold is the slow corner itself. doc/crossings.md records the results.
+CROSSINGS := fast_low_supply slow_passives_low fast_passives_high
+CROSSING_BENCHES := ratio settle stability startup
+
+crossings: $(PY)
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  ( signoff sim benches/crossings.toml $$bench --corner $$corner --at speed=1 --samples 0 \
+	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.txt 2>&1; \
+	    echo "$$? $$corner $$bench" >> build/crossings/status ) & \
+	done; done; wait
+	grep -h " speed=\|^row" build/crossings/*.txt
+	! grep -v "^0 " build/crossings/status
+
+# the whole chain's density offset over ten mismatch seeds at tt, 27 C, fast speed (design review R9)
+offset-mismatch: $(PY)
+	signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27 --samples 10 --out build/offset_mismatch
+	$(PY) benches/offset_spread.py build/offset_mismatch/spec/chain
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

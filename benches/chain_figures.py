@@ -81,6 +81,7 @@ def figures(wave, integrators, vdd, speed):
         "density": density,
         "density_expected": expected,
         "density_err_pct": error,
+        "density_offset_pct": 100.0 * (density - expected),
         "temp_read_c": temperature_c(density, float(np.mean(vref))),
         "dvbe_mv": 1e3 * float(np.mean(dvbe[32 : 32 + 256])),
         "emitter_settle_uv": worst * 1e6,
