@@ -1,4 +1,5 @@
 sonde-delta whole chain on transistors
+.include $ROOT/cells/sensor_loop.spice
 .include $ROOT/cells/sensor.spice
 .include $ROOT/cells/preamp.spice
 .include $ROOT/cells/modulator.spice

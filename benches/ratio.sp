@@ -1,4 +1,5 @@
 sonde-delta sensor ratio, clocks held in phase 2
+.include $ROOT/cells/sensor_loop.spice
 
 * supply, reference and pins through their source impedances
 vsupply supply 0 {vdd}
@@ -24,9 +25,10 @@ rib2 vdd ib2 100k
 
 * the sensor joined as in cells/sensor.spice, with an ammeter in each leg
 xcore vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref sensor_core
-xloop vdd vss s2 s1 g1 g2 gref ib3 ph1 ph1b ph2 ph2b vdd ota
-xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xloop vdd vss s1 s2 g1 g2 gref ib3 ph1 ph1b ph2 ph2b sensor_loop
+* a tail unit's copy at the tail's bias, for its vdsat, since extraction renames the core's devices
+xtailcopy tailcopy ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+etailcopy tailcopy 0 xcore.tail 0 1
 vleg1 d1 e1 0
 vleg2 d2 e2 0
 ce1 e1 vss 50f
@@ -38,7 +40,7 @@ ce2 e2 vss 50f
 * to the off switches' leakage when hot.
 .param ranchor = {(1u + 3u * (1 - speed)) / 100f}
 vanchor anchor 0 0.6
-ranchor anchor xloop.cmc {ranchor}
+ranchor anchor xloop.xota.cmc {ranchor}
 
 .control
 set num_threads=1
@@ -50,7 +52,7 @@ repeat 21
   let anchor = ($low + $high) / 2
   alter vanchor dc = anchor
   op
-  let error = anchor - v(xloop.vbn) - (v(g1) + v(g2)) / 2 + v(gref)
+  let error = anchor - v(xloop.xota.vbn) - (v(g1) + v(g2)) / 2 + v(gref)
   if error gt 0
     set high = "$&anchor"
   else
@@ -68,11 +70,11 @@ let i2_ua = 1e6 * i(vleg2)
 let ratio = i(vleg2) / i(vleg1)
 let drop_mv = 1000 * (v(xcore.tail) - v(s2))
 let vsd_tail_mv = 1000 * (v(vdd) - v(xcore.tail))
-let vdsat_tail_mv = 1000 * abs(@m.xcore.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vdsat_tail_mv = 1000 * abs(@m.xtailcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_mv = vsd_tail_mv - vdsat_tail_mv
 let gate_cm_mv = 500 * (v(g1) + v(g2))
 let loop_offset_mv = 1000 * (v(s1) - v(s2))
-let cmfb_error_mv = 1000 * (anchor - v(xloop.vbn) - (v(g1) + v(g2)) / 2 + v(gref))
+let cmfb_error_mv = 1000 * (anchor - v(xloop.xota.vbn) - (v(g1) + v(g2)) / 2 + v(gref))
 print ratio i1_ua i2_ua drop_mv headroom_mv vsd_tail_mv vdsat_tail_mv loop_offset_mv gate_cm_mv cmfb_error_mv
 rusage time
 .endc

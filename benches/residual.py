@@ -52,7 +52,7 @@ rib2 vdd ib2 100k
 * resistance, and the control section bisects its source onto that target at each temperature.
 .param ranchor = {{(1u + 3u * (1 - speed)) / 100f}}
 vanchor anchor 0 0.6
-ranchor anchor xsensor.xloop.cmc {{ranchor}}
+ranchor anchor xsensor.xloop.xota.cmc {{ranchor}}
 
 .control
 set num_threads=1
@@ -66,7 +66,7 @@ foreach t {temperatures}
     let anchor = ($low + $high) / 2
     alter vanchor dc = anchor
     op
-    let error = anchor - v(xsensor.xloop.vbn) - (v(xsensor.g1) + v(xsensor.g2)) / 2 + v(xsensor.gref)
+    let error = anchor - v(xsensor.xloop.xota.vbn) - (v(xsensor.g1) + v(xsensor.g2)) / 2 + v(xsensor.gref)
     if error gt 0
       set high = "$&anchor"
     else
@@ -91,8 +91,10 @@ end
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    with open(os.path.join(ROOT, "cells", "sensor.spice")) as handle:
-        sensor = handle.read()
+    sensor = ""
+    for cell in ("sensor_loop", "sensor"):
+        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+            sensor += handle.read()
     deck = os.path.join(folder, "residual.sp")
     with open(deck, "w") as handle:
         handle.write(

@@ -1,4 +1,5 @@
 sonde-delta stability: each OTA's loop gain in its held phases, and a common-mode kick
+.include $ROOT/cells/sensor_loop.spice
 .include $ROOT/cells/preamp.spice
 .include $ROOT/cells/modulator.spice
 
@@ -38,9 +39,7 @@ xbias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm bias
 
 * sensor block, broken at the loop OTA's outputs
 xcore vdd vss ibc g1c g2c s1 s2 e1 e2 e1 e2 gref sensor_core
-xloop vdd vss s2 s1 g1 g2 gref ib3 ph1 ph1b ph2 ph2b vdd ota
-xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xloop vdd vss s1 s2 g1 g2 gref ib3 ph1 ph1b ph2 ph2b sensor_loop
 vbreak1 g1c g1 dc 0 ac 0
 vbreak2 g2c g2 dc 0 ac 0
 
@@ -95,7 +94,7 @@ vsfcopyvdd sfcopyvdd 0 {vdd}
 * quarter bias.
 va1 a1 0 0.8
 ra1 a1 b1 1e12
-la1 b1 xloop.cmc 1meg
+la1 b1 xloop.xota.cmc 1meg
 va2 a2 0 0.8
 ra2 a2 b2 1e12
 la2 b2 xpreamp.xota.cmc 1meg
@@ -144,7 +143,7 @@ la16 b16 xmodulator.a2n 1meg
 
 .control
 set num_threads=1
-set anchored = ( xloop.cmc xpreamp.xota.cmc xmodulator.xint1.cmc xmodulator.xint2.cmc xpreamp.xp xpreamp.xn xmodulator.sp1 xmodulator.sn1 xmodulator.sp2 xmodulator.sn2 xmodulator.a1p xmodulator.a1n xmodulator.r1p xmodulator.r1n xmodulator.a2p xmodulator.a2n )
+set anchored = ( xloop.xota.cmc xpreamp.xota.cmc xmodulator.xint1.cmc xmodulator.xint2.cmc xpreamp.xp xpreamp.xn xmodulator.sp1 xmodulator.sn1 xmodulator.sp2 xmodulator.sn2 xmodulator.a1p xmodulator.a1n xmodulator.r1p xmodulator.r1n xmodulator.a2p xmodulator.a2n )
 save g1 g2 g1c g2c pre_p pre_n xmodulator.o1p xmodulator.o1n xmodulator.o2p xmodulator.o2n i(vbreak1) i(vbreak2) i(vsfcopya) ph2a ph2ab vdd vss $anchored
 
 * capacitor-only nodes in each held phase: cmc, and in ph1 the preamplifier's inputs and the virtual

@@ -1,4 +1,5 @@
 sonde-delta start-up of the bias, sensor and clocks
+.include $ROOT/cells/sensor_loop.spice
 
 * clock period at the run's speed and at the other one
 .param period = {1u + 3u * (1 - speed)}
@@ -44,9 +45,7 @@ rib2 vdd ib2 100k
 
 * the sensor joined as in cells/sensor.spice, with an ammeter in each leg
 xcore vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref sensor_core
-xloop vdd vss s2 s1 g1 g2 gref ib3 ph1 ph1b ph2 ph2b vdd ota
-xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xloop vdd vss s1 s2 g1 g2 gref ib3 ph1 ph1b ph2 ph2b sensor_loop
 vleg1 d1 e1 0
 vleg2 d2 e2 0
 ce1 e1 vss 50f
