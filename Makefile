@@ -6,8 +6,11 @@ PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/sonde.toml
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup convert test pytest signoff lock clean crossings offset-mismatch
+.PHONY: setup convert layout test pytest signoff lock clean crossings offset-mismatch
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,11 +25,25 @@ convert: $(PY)
 	signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27
 	$(PY) benches/chain_plot.py build/signoff/sonde.sim.chain/spec/chain/tt_speed_1.0_temp_27.0 doc/chain_tt_fast.png "tt, 27 C, fast speed"
 
+# sensor core layout from the kit's device generators, and its plot
+# The old GDS goes first, so that a script that stops early leaves none behind.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/sensor_core.gds
+	$(MAGIC) layout/sensor_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep '^sensor_core:' build/layout.log
+	test -f build/layout/sensor_core.gds || (tail -20 build/layout.log; exit 1)
+	$(PYTHON_EXE) layout/plot.py build/layout/sensor_core.gds doc/sensor_core.png
+
 pytest: $(PY)
 	$(PY) -m pytest -v
 
-signoff: $(PY)
-	signoff run $(CONFIG)
+# both configurations, each whole; the drawn core first, since the chain's configuration uses its extraction
+signoff: $(PY) layout
+	status=0; \
+	signoff run signoff/sensor_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -16,8 +16,8 @@ XMs1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd
 XMs2 kick na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers Ms1 once na is up
 XMs3 nb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injects until the loop runs
 
-* core current: 1.12 units of Mn1, speed-independent
-XMc ibc na vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=4 nf=1 ad=0.65 as=0.65 pd=4.82 ps=4.82 $ 1.12 units: I2 R2 over 200 mV at ss, 1.62 V, -40 C
+* core current: half a unit of Mn1, speed-independent
+XMc ibc na vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit: the pnps' high-injection bow stays under 0.5 C of residual
 
 * OTA currents: a quarter always on, three quarters switched by spd
 XM0a ib0 na vss vss sky130_fd_pr__nfet_01v8 w=1.035 l=4 nf=1 ad=0.3 as=0.3 pd=2.62 ps=2.62 $ 2.25 uA

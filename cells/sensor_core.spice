@@ -1,12 +1,12 @@
 * sensor core: 10:1 degenerated PMOS pair over a pnp pair
 .subckt sensor_core vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref
 
-* at ss, 1.62 V, -40 C the tail mirror keeps about 160 mV over its vdsat and I2 R2 is about 210 mV
+* at ss, 1.62 V, -40 C the tail mirror keeps about 200 mV over its vdsat and I2 R2 is about 210 mV
 
 * tail reference, diode at ibc
-XMT0 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 8 at 4.9 uA: vdsat near 0.12 V cold, L 4 for mirror accuracy
+XMT0 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 8 at 2.1 uA, L 4 for mirror accuracy
 
-* tail mirror, ten units to 49 uA
+* tail mirror, ten units to 21 uA
 XMT1 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit as MT0
 XMT2 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT3 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -19,22 +19,22 @@ XMT9 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 
 XMT10 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * degeneration R1 = 10 Ru, tail to s1
-XR1_1 tail r1_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ Ru 6.7 kohm tt, 162 um2: sigma 0.16 %
-XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XR1_10 r1_9 s1 vss sky130_fd_pr__res_high_po w=2.85 l=58
+XR1_1 tail r1_1 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ Ru 19 kohm tt: 19 uA in the pnps' four units keeps their high-injection bow small
+XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_10 r1_9 s1 vss sky130_fd_pr__res_high_po w=2.85 l=165
 
 * degeneration R2 = Ru, tail to s2
-XR2 tail s2 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ I2 R2 near 300 mV at 45 uA, tt
+XR2 tail s2 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ I2 R2 near 350 mV at tt, 210 mV at ss, 1.62 V, -40 C
 
 * pair M1 : M2 = 1 : 10 units, wells on the tail
-XM1 d1 g1 s1 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16 at 4.5 uA: gate near 0.4 V cold, lvt for headroom
+XM1 d1 g1 s1 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16 at 1.9 uA: gate near 0.45 V cold, lvt for headroom
 XM2_1 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as M1
 XM2_2 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2_3 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -75,36 +75,28 @@ XQD15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * replica leg for the loop's common mode: vdd, tail drop, R1, M1 unit
-XMR0 nref ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail unit, 4.9 uA
+XMR0 nref ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail unit, 2.1 uA
 XMN0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2: vdsat near 0.1 V
-XMN1 gref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 4.9 uA, needs 0.15 V at gref
-XRT_1 vdd rt_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ 9 Ru: stands for the tail mirror's drop; 10 or more pulls the gates under 0.3 V at ss, 1.62 V, 125 C
-XRT_2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_3 rt_2 rt_3 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_4 rt_3 rt_4 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_5 rt_4 rt_5 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_6 rt_5 rt_6 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_7 rt_6 rt_7 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_8 rt_7 rt_8 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRT_9 rt_8 rtail vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_1 rtail rr_1 vss sky130_fd_pr__res_high_po w=2.85 l=58 $ 10 Ru as R1
-XRR_2 rr_1 rr_2 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_3 rr_2 rr_3 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_4 rr_3 rr_4 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_5 rr_4 rr_5 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_6 rr_5 rr_6 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_7 rr_6 rr_7 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_8 rr_7 rr_8 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_9 rr_8 rr_9 vss sky130_fd_pr__res_high_po w=2.85 l=58
-XRR_10 rr_9 rsrc vss sky130_fd_pr__res_high_po w=2.85 l=58
+XMN1 gref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 2.1 uA, needs 0.15 V at gref
+XRT_1 vdd rt_1 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ 9 Ru: stands for the tail mirror's drop; 10 or more pulls the gates under 0.3 V at ss, 1.62 V, 125 C
+XRT_2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_3 rt_2 rt_3 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_4 rt_3 rt_4 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_5 rt_4 rt_5 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_6 rt_5 rt_6 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_7 rt_6 rt_7 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_8 rt_7 rt_8 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRT_9 rt_8 rtail vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_1 rtail rr_1 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ 10 Ru as R1
+XRR_2 rr_1 rr_2 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_3 rr_2 rr_3 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_4 rr_3 rr_4 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_5 rr_4 rr_5 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_6 rr_5 rr_6 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_7 rr_6 rr_7 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_8 rr_7 rr_8 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_9 rr_8 rr_9 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XRR_10 rr_9 rsrc vss sky130_fd_pr__res_high_po w=2.85 l=165
 XMR1 gref gref rsrc rtail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as M1
-
-* wire loads
-CWg1 g1 vss 10f
-CWg2 g2 vss 10f
-CWs1 s1 vss 10f
-CWs2 s2 vss 10f
-CWtail tail vss 10f
-CWgref gref vss 10f
 
 .ends sensor_core
