@@ -78,8 +78,8 @@ inint22 xmodulator.o2n xmodulator.sn2 dc 0 ac 0
 * copy of the preamplifier's offset-storing switch (XSfpn, XSfpp), biased as the original
 * Its admittance, from vsfcopya, is needed to better than 1/T: the switch model's gds alone misses its
 * diffusion resistance by 4 % and turns the loop gain's sign at 10 kHz. The bench checks the copy's gds.
-xsfcopyn sfcopya sfcopyg sfcopyb sfcopyvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsfcopyp sfcopya sfcopygb sfcopyb sfcopyvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsfcopyn sfcopya sfcopyg sfcopyb sfcopyvss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsfcopyp sfcopya sfcopygb sfcopyb sfcopyvdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsfcopya sfcopya 0 dc 0.8 ac 0
 vsfcopyb sfcopyb 0 dc 0.8 ac 1
 vsfcopyg sfcopyg 0 0
@@ -302,8 +302,8 @@ foreach phase 1 2
   alter @ipre1[acmag] = 0
   alter @ipre2[acmag] = 0
   if $phase = 2
-    let original = @m.xpreamp.xsfpn.msky130_fd_pr__nfet_01v8[gds] + @m.xpreamp.xsfpp.msky130_fd_pr__pfet_01v8[gds]
-    let copy = @m.xsfcopyn.msky130_fd_pr__nfet_01v8[gds] + @m.xsfcopyp.msky130_fd_pr__pfet_01v8[gds]
+    let original = @m.xpreamp.xsfpn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xpreamp.xsfpp.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let copy = @m.xsfcopyn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsfcopyp.msky130_fd_pr__pfet_01v8_lvt[gds]
     let const.copyerr = 100 * abs(copy / original - 1)
   end
   let w = 2 * pi * real(frequency)
