@@ -21,7 +21,7 @@ $(PY): pyproject.toml
 setup: $(PY)
 
 # one conversion window of the whole chain at tt, 27 C, fast speed: density, temperature and a plot
-convert: $(PY)
+convert: $(PY) layout
 	signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27
 	$(PY) benches/chain_plot.py build/signoff/sonde.sim.chain/spec/chain/tt_speed_1.0_temp_27.0 doc/chain_tt_fast.png "tt, 27 C, fast speed"
 

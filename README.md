@@ -22,7 +22,8 @@ mu = 8 dVbe / Vref. A sinc3 decimator is to turn the bitstream into a code linea
 | bias | cells/bias.spice | vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm |
 | comparator | cells/comparator.spice | vdd vss inp inn clk q qb |
 | clkgen | cells/clkgen.spice | vdd vss clk rst_n speed ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb spd |
-| sensor | cells/sensor.spice | vdd vss ibc ib ph1 ph1b ph2 ph2b rstb e1 e2 |
+| sensor_loop | cells/sensor_loop.spice | vdd vss s1 s2 g1 g2 gref ib ph1 ph1b ph2 ph2b |
+| sensor | cells/sensor.spice | vdd vss ibc ib ph1 ph1b ph2 ph2b e1 e2 |
 | preamp | cells/preamp.spice | vdd vss inp inn outp outn vcm ib ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb |
 | modulator | cells/modulator.spice | vdd vss inp inn vref vcm ib1 ib2 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs |
 | sonde | cells/sonde.spice | vdd vss clk vref speed rst_n bs e1 e2 spd rstb |
@@ -30,6 +31,23 @@ mu = 8 dVbe / Vref. A sinc3 decimator is to turn the bitstream into a code linea
 sonde outputs the synchronised speed (spd) and the restart (rstb). The decimator must take its speed and
 its reset from these two pins, never from the asynchronous speed and rst_n pins, so that a speed change
 always restarts it on the same clock edge as the analog blocks.
+
+## Layout
+
+The sensor core is drawn (layout/sensor_core.tcl): Magic Tcl that places the kit's own device generators
+and joins them with straight routes, 131.8 by 221.7 um. One row of 33 res_high_po units holds R1 and R2
+interleaved (R2 at the centre of R1's ten units), the replica's RT and RR, and a dummy at each end and
+between the groups. Above it, M1 sits at the centroid of M2's ten units with a dummy at each end, the tail
+mirror beside them with MT0 at the centre of its ten outputs, and the pnp pair is drawn as ABBA / BAAB in
+the middle rows of a 6 by 4 array whose outer units are dummies. `make layout` writes
+build/layout/sensor_core.gds (not committed) and doc/sensor_core.png from it.
+
+![sensor core layout](doc/sensor_core.png)
+
+signoff/sensor_core.toml signs the drawn core off alone: Magic DRC, netgen LVS against
+cells/sensor_core.spice, capacitance extraction, and one row on the extracted netlist (the loop-forced
+ratio at a held operating point, both speeds, every corner). signoff/sonde.toml simulates that extraction
+in every bench, so the ratio and residual rows are judged on the drawn core.
 
 ## Results
 
@@ -109,7 +127,8 @@ it reads, and writes doc/chain_tt_fast.png with the integrators and the bitstrea
 
     make convert
 
-Run the tests (pytest, then `signoff run signoff/sonde.toml` whole):
+Run the tests (pytest, then the core's layout, then `signoff run` whole on signoff/sensor_core.toml and
+signoff/sonde.toml):
 
     make test
 

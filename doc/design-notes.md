@@ -152,25 +152,78 @@ ratio bench, which takes no transient, anchors the loop OTA's CMFB node through 
 switched capacitors look like when clocked, and bisects the anchor's voltage onto the CMFB's charge
 balance; through 1 Tohm the node sat 40 mV off at -40 C from off-switch leakage.
 
-## Sensor loop phase margin 38 deg at tt, fast (open)
+## Sensor loop phase margin 38 deg at tt, fast
 
-The stability bench gives the sensor loop 37.9 deg at tt, full bias (crossover 23.5 MHz), 30.5 deg at
+The stability bench gave the sensor loop 37.9 deg at tt, full bias (crossover 23.5 MHz), 30.5 deg at
 fast and 53.3 deg at tt, quarter bias (signoff sim stability, schematic). A differential kick on g1 and
 g2 in a plain transient, with no anchors, rang with a damping ratio of about 0.3, which agrees. The s1
-node (R1 = 10 Ru, about 67 kohm, in parallel with 1/gm of M1) carries the loop OTA's 50/2.5 input gate,
-about 0.7 pF: a pole near 30 MHz, with the OTA's fold-node pole near it. A trial with ideal capacitors of
-1 and 2 pF on each of g1 and g2 gave 63.6 and 72.6 deg at tt, fast (11 and 7.1 MHz crossover), 70.7 deg
-at fast with 2 pF. Not yet in cells/sensor.spice: the chain's emitter settling and the startup row must
-be run again with it.
+node (R1 in parallel with 1/gm of M1) carries the loop OTA's 50/2.5 input gate, about 0.7 pF: a pole
+near 30 MHz, with the OTA's fold-node pole near it. A trial with ideal capacitors of 1 and 2 pF on each
+of g1 and g2 gave 63.6 and 72.6 deg at tt, fast (11 and 7.1 MHz crossover), 70.7 deg at fast with 2 pF.
 
-## Sensor legs held off regulation through reset (open)
+Fix: a MIM capacitor on each gate, now in cells/sensor_loop.spice, the loop OTA with its compensation,
+which the sensor and every sensor bench instantiate (the benches used to copy the sensor's wiring).
+With 1.5 pF and the first core currents: 69.8 deg at tt, fast speed, 78.4 at tt, low-power, 66.3 at fast,
+72.8 and 79.0 at slow (signoff sim stability, one point each, schematic). After the core current was
+halved for the residual (below), the s1 pole moved down and 1.5 pF gave 60.2 and 57.1 deg at tt and fast,
+fast speed; 2 pF gives 64.4, 68.1 and 66.6 deg at tt, fast and slow, fast speed, and 77 to 78 deg at
+low-power (schematic core). A slip that puts both capacitors on g1 still gave 72.7 deg, so the planted
+fault for this loop is a tenth of the width instead (38.6 deg at tt, fast speed).
 
-The startup row is missed at low-power (126.9 us at tt, 121.4 at slow, 114 at fast; signoff sim
-startup). rstb precharges the loop OTA's CMFB node for the whole reset (design review R5), so the loop's
-outputs sit near the lower rail and I1 and I2 read 10 % and 2 % high until rstb rises, two and four cycles
-after rst_n: 24 us at low-power. Each case is then reset release, restart and about 10 us. With the loop
-OTA's rstb tied high, a trial copy of the deck gave 3.9 to 10.5 us at tt, fast and 5.5 to 30.8 us at
-slow, low-power: the bias start-up alone brings the loop up. Not yet in the cell.
+## Sensor legs held off regulation through reset
+
+The startup row was missed at low-power (126.9 us at tt, 121.4 at slow, 114 at fast; signoff sim
+startup). rstb precharged the loop OTA's CMFB node for the whole reset (design review R5), so the loop's
+outputs sat near the lower rail and I1 and I2 read 10 % and 2 % high until rstb rose, two and four cycles
+after rst_n: 24 us at low-power. Each case was then reset release, restart and about 10 us.
+
+Fix: the loop OTA's rstb is tied high in cells/sensor_loop.spice, so its CMFB runs from power-up and the
+bias start-up alone brings the loop up. signoff sim startup then gave 14.1 us at tt, low-power, 5.35 us at
+tt, fast speed and 23.8 us at slow, low-power; with the final core currents, 19.4 us at slow, low-power
+and 6.8 us at fast, fast speed.
+
+## Sensor tail headroom and I2 R2 at slow
+
+The ratio bench at slow, -40 C (40 seeds) gave I2 R2 of 181.5 mV mean, against the 200 mV of design
+review R7, and 108 mV of tail-mirror headroom. Moving the replica's tail stand-in from 7 to 10 or 11 Ru
+and raising the core current 12 % gave 177 to 197 mV of headroom and 211 mV of I2 R2, but pulled the
+loop's gate common mode to 236 to 267 mV at slow, 125 C, under the loop OTA's output range. 9 Ru was
+taken, with 159 mV of headroom and 210 mV of I2 R2 (signoff sim ratio, slow, schematic).
+
+## Residual of 0.59 C at tt and 0.77 C at fast: the pnps' high-injection bow
+
+After the changes above the residual bench gave 0.590 C at tt, 0.771 C at fast and 0.489 C at slow (fast
+speed, schematic). dVbe over VT ln 10 grows from 1.7 % at -40 C to 3 % at 125 C, and the trimmed reading
+bows up at both ends. The kit's pnp model has a high-injection knee (ikf 0.39 mA a unit, with nkf 0.43
+and ikf falling 0.25 %/K), which at 11 uA in each of Q2's units already adds about VT ln 1.02 to dVbe,
+and more when hot, as the PTAT bias current rises too. Scaling only the core current gave 0.38, 0.34 and
+0.29 C at tt and 0.50, 0.43 and 0.34 C at fast for 0.5, 0.4 and 0.3 of the current.
+
+Fix: the core current is half a unit of the bias (about 2.1 uA a tail unit at tt, so I2 is 19 uA), and
+Ru is 165 um long instead of 58, so that I2 R2 stays at 210 mV at slow, -40 C. The residual is now 0.36,
+0.31 and 0.46 C at tt, slow and fast (signoff sim residual, both speeds, extracted core).
+
+## Residual bench: transient replaced by a held operating point
+
+The residual bench ran the sensor with its bias and clocks for 150 us and ten periods at each of eight
+temperatures, about 1100 s of CPU a point, six points in CI. It now takes each temperature at a held
+operating point, as the ratio bench does: clocks held in phase 2 and the loop OTA's CMFB node anchored
+through 1/(2 Cs f), bisected onto its charge balance. Both versions on the same cells at tt, fast speed
+gave 0.5896 C (transient) and 0.5898 C (held), and the held bench takes 16 s.
+
+## Drawn core: metal1 gaps at the gate contacts
+
+The first DRC of layout/sensor_core.tcl found 102 met1.2 errors. With botc 0 the generator moves the
+MOS device up inside its ring, but the gate-pad offsets had been measured on a device with both gate
+contacts, so the gate extensions left a 0.125 um gap to the pad. Fix: offsets taken from units drawn
+with botc 0.
+
+## Drawn core: wire resistance pulled the ratio 0.4 % low
+
+A trial extraction with resistance ("rc") gave a ratio of 9.955 to 9.963: R2's current crossed about
+27 ohm of riser, vias and bus between the loop's sense points. Fix: the tail riser lands on R2's top pad
+and R1 branches off it, and the s1 and s2 pins sit on the resistors' own end pads. The same trial then
+gave 9.994 to 9.995. The configurations extract capacitance only.
 
 ## Settling measures that started on a clock breakpoint
 
@@ -178,3 +231,134 @@ The settle bench's first searches started exactly on a clock edge and ngspice's 
 before the search's start; the searches now start a quarter period early. At the bench's first maximum
 step of period/25 the settling times moved by up to a factor of two and the preamp's error by about 10 %;
 at period/200 slow, fast speed agrees with a reltol 1e-5 run (0.0175 %, 164 and 409 ns).
+
+## Regular-Vt switches near threshold at the slow corner
+
+At ss, 1.62 V and -40 C the regular-Vt transmission gates barely conducted between 0.8 and 0.9 V. That
+range holds both emitters, vcm, vref and every virtual ground. A hand DC run of a single gate (1 mV
+across it, gates at the rails) gave these on-resistances:
+
+| Gate (n W/L, p W/L, um) | 0.80 V | 0.85 V | 0.90 V |
+|---|---|---|---|
+| regular 4/0.15, 8/0.15 (the old input gate) | 32 kohm | 144 kohm | 247 kohm |
+| lvt 4/0.15, 8/0.35 | 2.5 kohm | 3.4 kohm | 3.0 kohm |
+| lvt 2/0.15, 4/0.35 | 6.3 kohm | 7.7 kohm | 6.2 kohm |
+| lvt 1/0.15, 2/0.35 | 15 kohm | 16 kohm | 13 kohm |
+| lvt 0.42/0.15, 0.84/0.35 | 47 kohm | 42 kohm | 31 kohm |
+
+In the settle bench at slow, -40 C and fast speed, int1 ended its phase 12 % short (err_pct 11.99), C1's
+plate 5.1 mV short of the emitter and int1's reference plate 45.6 mV short (signoff sim settle --corner
+slow --at speed=1 --at temp=-40, schematic).
+
+Every switch that passes 0.5 to 1.1 V is now an lvt transmission gate with its pfet at l = 0.35, the
+shortest lvt pfet the kit models. The preamp's input gates are 4/8, its offset-storing gates 2/4. In
+the modulator, int1's sampling, shorting, reference and OTA-side gates and int2's sampling and OTA-side
+gates are 2/4, int2's reference gates 1/2 and the reset gates 1/2. The OTA's CMFB gates are 0.42/0.84, and
+the two that pass vbn and cmc, which were single regular nfets, are transmission gates now. Switches
+to vss stay regular nfets.
+
+Leakage on held nodes was checked at fast (ff, 1.98 V, 125 C) with 0.3 V across an off gate. A 4/8 lvt
+gate leaks 34 pA, 2/4 18 pA and 1/2 9 pA, against 18 pA for the old regular 4/8 gate. Junctions carry
+most of it. On the preamp's input node, 18 pA over a 500 ns phase moves the output by about 17 uV, or
+3e-5 of 8 dVbe at 125 C.
+
+The same settle run now gives err_pct 3.2e-5 %, a plate error of 0.6 uV and a reference plate error
+of 0.36 uV.
+The stability bench's held operating points at slow now agree with the transient within 0.33 to 3.95 mV
+at fast speed and 0.04 to 0.94 mV at low-power (24 to 387 mV before), so its slow phase margins stand.
+
+At tt, 27 C, fast speed the chain now gives 0.095 %FS (density 0.53979 against 0.54074), against
+0.065 %FS (0.54009 against 0.54075) for the previous cells in the same run (signoff sim chain --corner tt
+--at speed=1 --at temp=27, schematic). The lvt pfets at l = 0.35 carry more channel charge than the
+regular ones at 0.15, which is the likely cause of the 0.03 %FS shift. It was not examined further.
+
+## OTA output range when hot: cascode bias
+
+The cascode bias diodes (XMcn 1/4, XMcb 1.5/4) ran at 12 to 13 times the cascodes' current density with a
+longer l than the cascodes. At fast the preamp's ib is 16.7 uA (9.4 uA at tt), vcn reached 1.14 V, the
+sinks had 0.38 V where 0.25 V was needed, and the top sources 0.63 V. The output range where Rout stays
+above 30 % of its peak was 0.63 to 1.08 V at fast and 0.51 to 0.93 V at ss, 1.62 V, 125 C.
+
+First attempt: replicas at the cascodes' own density, each over a res_high_po drop (30 kohm, 0.14 V at
+the preamp's tt current). Rout at 0.8 V fell from 19 Mohm to 2.8 Mohm at tt, because the drop scales
+with ib and ib spans 0.6 to 17 uA over the four OTAs, both speeds and the corners. A drop that suits
+17 uA leaves the sinks and top sources in triode at 1 uA. Second attempt: replicas at 8 times the
+density over a 10 kohm drop, with wider cascodes and sinks. The hot range was met, but the quarter-bias
+Rout fell to 18 Mohm from 29 Mohm, and the preamp's gain error at slow, 125 C, low-power grew to -0.37 %
+(signoff sim settle --corner slow --at speed=0 --at temp=125, schematic). The drop adds margin only at
+high current, where the range is tight, and none at low current, where the top sources need it.
+
+Fix: the replicas have the cascodes' own l, at 12 times the nmos cascodes' density and 16 times the pmos
+cascodes', with no resistor. A density ratio gives n VT ln k in weak inversion and (sqrt(k) - 1) Vov in
+strong inversion, so it follows vdsat at every ib. The nmos cascodes are 24/1, the sinks 24/2 and the
+pmos cascodes 60/1.5, for lower vdsat at 17 uA. The vbn diode, the tail and the pmos-bias sink are twice
+as wide, so the sinks still carry 2 ib at vbn. The OTA's ports and currents are unchanged.
+
+Hand DC run of cells/ota.spice alone, at ib from the bias block's currents into OTA loads, cmc held at
+vbn, one output swept with the other at 0.8 V:
+
+| Case | ib (uA) | Range, old | Range, new | Rout at 0.5 / 0.8 / 1.1 V, old (Mohm) | Same, new |
+|---|---|---|---|---|---|
+| preamp, tt, 27 C | 9.4 | 0.44 to 1.17 V | 0.35 to 1.29 V | 10.5 / 19.3 / 12.1 | 14.2 / 18.4 / 16.9 |
+| preamp, tt, 125 C | 12.2 | 0.56 to 1.01 V | 0.45 to 1.15 V | 1.6 / 14.8 / 1.7 | 9.0 / 17.0 / 9.1 |
+| preamp, ss, 1.62 V, 125 C | 9.55 | 0.51 to 0.93 V | 0.42 to 1.04 V | 4.3 / 13.3 / 0.87 | 12.7 / 19.3 / 2.5 |
+| preamp, fast | 16.7 | 0.63 to 1.08 V | 0.49 to 1.25 V | 0.46 / 11.7 / 2.8 | 4.9 / 13.6 / 11.5 |
+| preamp, tt, low-power | 2.35 | 0.29 to 1.42 V | 0.24 to 1.48 V | 23.6 / 29.3 / 31.2 | 29.3 / 31.9 / 31.5 |
+| loop, slow | 2.5 | 0.25 to 1.30 V | 0.22 to 1.34 V | 21.9 / 25.5 / 25.1 | 23.0 / 23.2 / 20.9 |
+| loop, fast | 7.9 | 0.48 to 1.27 V | 0.39 to 1.41 V | 8.5 / 20.5 / 20.1 | 13.2 / 19.5 / 20.7 |
+
+The upper end at ss, 1.62 V, 125 C is still short of the preamp's 1.12 V swing there, because the top
+sources and the pmos cascodes share 0.5 V of headroom under that supply.
+
+## Preamplifier gain error against temperature
+
+The settle bench's preamp gain error (the preamp's settled output against 8 dVbe), schematic:
+
+| Point | Speed | Gain error |
+|---|---|---|
+| tt, -40 C | fast | -0.158 % |
+| tt, 27 C | fast | -0.146 % (was -0.13 to -0.15 %) |
+| tt, 125 C | fast | -0.187 % |
+| tt, 27 C | low-power | -0.231 % (was -0.146 %) |
+| fast | fast | -0.194 % |
+| slow, -40 C | fast | -0.170 % |
+| slow, 125 C | fast | -0.303 % (was -0.84 %) |
+| slow, -40 C | low-power | -0.353 % |
+| slow, 125 C | low-power | -0.213 % (was -0.15 %) |
+
+At tt and fast speed the error moves by 0.03 % from -40 to 125 C, about 0.02 %FS. The architecture's
+0.25 % budget is still missed at slow, 125 C, fast speed (the upper swing at 1.62 V) and at slow, -40 C,
+low-power. At low-power the new bias costs gain: at tt the error grew from -0.146 to -0.231 % (0.045 %FS
+at 27 C), because the pmos replica's margin at quarter bias is n VT ln 16, and the top sources keep only
+0.12 V (slow, -40 C, 1.5 uA of ib) to 0.14 V (tt, 2.35 uA), where their output conductance is high. A
+larger density ratio gives that back but takes the upper swing at ss, 1.62 V, 125 C.
+
+## The chain restarted itself at slow: three flops fell in one step (open)
+
+With the lvt switches and the new cascode bias, the chain at slow restarted once at each speed: rstb
+fell at 237.03 us at fast speed and at 778.0 us at low-power, though rst_n and speed were steady (signoff
+sim chain --corner slow --at speed=1, and --at speed=0 --at temp=-40). The deck that signoff wrote,
+run by hand to 239 us with the clock generator's nodes saved, showed the cause at fast speed. 28 ns
+after the clock's falling edge, with clki low and none of their inputs moving, rs1, sp1 and q1 went
+from 1.62 V to 0 V within one 1.5 ns step. Each of those flops holds D = 1 and saw no clock edge, so none
+can take a 0 there. This is the same kind of solver fault as the restart at tt, -40 C, low-power above,
+but away from the clock edges that the bench's guide covers. Each run is repeatable to
+the picosecond, so the same deck restarts at the same point every time.
+
+The chain bench's own figures cannot be taken at slow while it stands, because its window needs a single
+reset release. These runs had the sensor core as it was before its current was halved.
+
+Tried, on the same hand deck to 239 us: a maximum step of period/50 instead of period/25 (no flop fell,
+536 s of CPU); trtol=1 (no flop fell, 1595 s); reltol=1e-4 (no flop fell, 1769 s). Each tighter step
+control removes the fall, which points at the solver rather than the circuit, but the two cheaper ones
+cost two to three times the CPU of the whole bench as it stands. A maximum step of period/10, tried on the whole
+chain at tt, 27 C, low-power for chain_timepoints, saved 9 timepoints a period but made rstb rise once
+during the supply ramp, at 6 us, with rst_n low. The chain bench keeps period/25, and chain_corners at
+slow stays in signoff/pending.
+
+Hand run of the same deck at slow, fast speed, with its stop moved from 400 to 550 us, figures from
+benches/chain_figures.py on the window after the second release (schematic): density 0.41697 against
+0.41768 expected, 0.071 %FS (18.35 %FS before the switches were mended), dVbe 46.98 mV, no wrong
+comparator decision in 243, 186 timepoints a period. At slow, low-power the window before the restart
+holds only 133 cycles after settling, and the triangular weight over those gives 0.177 %FS (0.61 %FS
+before). That figure uses a shorter window than the row's and is not the row's figure.
