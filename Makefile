@@ -63,9 +63,10 @@ crossings: $(PY)
 	! grep -v "^0 " build/crossings/status
 
 # the whole chain's density offset over ten mismatch seeds at tt, 27 C, fast speed (design review R9)
+# signoff sim exits non-zero when a seed misses a row; every seed must still give its offset
 offset-mismatch: $(PY)
-	signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27 --samples 10 --out build/offset_mismatch
-	$(PY) benches/offset_spread.py build/offset_mismatch/spec/chain
+	-signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27 --samples 10 --out build/offset_mismatch
+	$(PY) benches/offset_spread.py build/offset_mismatch/spec/chain 10
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -24,8 +24,10 @@ def offsets(folder):
 
 
 def main():
-    folder = sys.argv[1]
+    folder, expected = sys.argv[1], int(sys.argv[2])
     found = offsets(folder)
+    if len(found) != expected:
+        sys.exit(f"{folder}: {len(found)} sample runs gave a density offset, {expected} expected")
     for sample, value in found.items():
         print(f"sample {sample}: density offset {value:+.4f} %FS")
     values = np.array(list(found.values()))

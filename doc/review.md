@@ -14,7 +14,7 @@ has been run so far, and says so where nothing has.
 | R6 speed change in mid-conversion | clkgen restarts on a change of spd; startup bench speed toggle; logic bench | CI run: the legs recover within 7.9 to 40.8 us of a speed toggle at every corner. The logic bench is not built yet. |
 | R7 ratio budget worked at 27 C | ratio row at slow, -40 and 125 C, both speeds, 40 seeds; ratio bench prints drop_mv | Ratio row met on the schematic, worst bound 9.819 (slow, -40 C, fast speed). I2 R2 is 181.5 mV on average at slow, -40 C (152 mV at the worst seed), short of 200 mV, and the loop offset sigma is about 1.0 mV against 0.6 mV. |
 | R8 preamp the slowest settler | preamp OTA biased at 90 uA; settle bench prints preamp_err_pct | Settle bench at slow, 125 C (signoff sim settle, schematic): int1 0.000015 %, preamp 0.017 % at fast speed; int1 0 %, preamp 0.00006 % at low-power. The same bench at slow, -40 C gives 12.3 % (V3). |
-| R9 int1 offset missing from the budget | mismatch run of the chain's density offset over seeds (make target) | Not run yet. |
+| R9 int1 offset missing from the budget | mismatch run of the chain's density offset over seeds (make offset-mismatch) | `make offset-mismatch` on commit 41d1761 (signoff sim chain at tt, 27 C, fast speed, seeds 1 to 10, drawn core extracted, every other block schematic): density offset -0.207, -0.275, -0.212, +0.021, -0.056, +0.224, +0.308, -0.231, -0.618 and +0.586 %FS; mean -0.046 %FS, standard deviation 0.345 %FS. Two seeds exceed the 0.5 %FS of the chain rows, which are judged on nominal devices. The spread is the untrimmed offset that the two-point trim removes; it is 1.9 times what 0.8 mV of int1 offset alone would give. The comparator disagreed with int2's held sign beyond 5 mV in 0 to 14 of about 240 cycles a seed, so comparator offset takes part in it. |
 | R10 CI time | .ci/run prints its wall time | 3630 s on a clean clone with eight cores, past the 30-minute aim. One chain run costs 13 to 29 minutes of CPU there, so the chain bench has a 60-minute time-out. |
 | S1 decimator needs spd and rstb | sonde's spd and rstb pins, loaded in the chain bench | The chain runs with both pins loaded. The decimator is not built yet. |
 | S2 integrators' margin in the holding phase | stability bench in both phases | pm_int1 73.9 to 80.5 deg and pm_int2 69.4 to 73.6 deg, the worse phase, at every corner and speed (holding phase the worse at tt); slow figures stand on operating points that miss R4's 10 mV. |
