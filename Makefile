@@ -52,7 +52,7 @@ test: pytest signoff
 CROSSINGS := fast_low_supply slow_passives_low fast_passives_high
 CROSSING_BENCHES := ratio settle stability startup
 
-crossings: $(PY)
+crossings: $(PY) layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  ( signoff sim benches/crossings.toml $$bench --corner $$corner --at speed=1 --samples 0 \
@@ -64,7 +64,7 @@ crossings: $(PY)
 
 # the whole chain's density offset over ten mismatch seeds at tt, 27 C, fast speed (design review R9)
 # signoff sim exits non-zero when a seed misses a row; every seed must still give its offset
-offset-mismatch: $(PY)
+offset-mismatch: $(PY) layout
 	-signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27 --samples 10 --out build/offset_mismatch
 	$(PY) benches/offset_spread.py build/offset_mismatch/spec/chain 10
 

@@ -128,24 +128,29 @@ been built and what it has shown is kept in doc/review.md.
      - Regular-Vt transmission gates are near threshold at ss, 1.62 V, -40 C between 0.8 and 0.9 V: 31 to
        876 kohm, so C1 ends 3.3 mV short of e2 and the density misses by 17.5 %FS at slow and fast speed.
      - serious
-     - lvt gates sized for each node's RC at the slow corner (not done yet).
+     - lvt transmission gates (pfet l 0.35) on every switch that passes 0.5 to 1.1 V, 4/8 at the
+       preamplifier's inputs down to 0.42/0.84 in the CMFB, each sized for its node's RC at the slow corner.
      - chain_corners at slow; the settle bench's plate errors at slow.
    * - V4
      - The OTA's cascode bias diodes run at 12 to 13 times the cascodes' current density, so the output
        range shrinks when hot and the preamp's gain error grows to about 1 %.
      - serious
-     - A cascode bias that tracks the cascodes (not done yet).
+     - Cascode bias from replicas of the cascodes at their own l and a fixed current-density ratio (12 for
+       the nmos, 16 for the pmos), with wider cascodes and sinks. A fixed res_high_po drop was tried and
+       dropped: the OTAs' ib spans 0.6 to 17 uA.
      - chain_corners at fast; each OTA's output range at every corner; the preamp's gain error at fast.
    * - V5
      - At slow the tail mirror keeps 83 mV above vdsat (100 mV asked) and I2 R2 is 183 mV (200 mV asked).
      - serious
-     - Headroom moved from the pair to the tail, with I2 R2 at 200 mV or more at slow (not done yet).
+     - The replica's tail stand-in is 9 Ru (10 or more pulled the loop's gates under its OTA's range at
+       slow, 125 C); the core current is half a unit of the bias and Ru 165 um long, so that I2 R2 is
+       210 mV at slow while the pnps' high-injection bow stays small.
      - ratio bench: drop_mv and the tail's headroom at slow, -40 and 125 C.
    * - V6
      - The preamp reads 0.13 to 0.15 % low at tt, and its output resistance falls at the ends of its swing,
        so the error grows with temperature and the trim does not remove it.
      - moderate
-     - Follows from V4's fix.
+     - Follows from V4's fix; the gain error is recorded against temperature.
      - the preamp's gain error at -40 and 125 C.
    * - V7
      - Documents stood in two folders, and the README quoted hand runs with bench current sources.

@@ -51,71 +51,65 @@ in every bench, so the ratio and residual rows are judged on the drawn core.
 
 ## Results
 
-All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 094504e, empty HOME,
-eight cores), that is `signoff run signoff/sonde.toml` whole, and are schematic figures: every block on
-transistors, with junction areas and estimated wire loads, under the configuration's options (Gear
-integration, klu, ngspice's default tolerances, one thread a run). That run printed SIGNOFF OPEN: every
-row not met stands in signoff/pending. CI took 3630 s of wall time, past the 30 minutes it aims at.
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 28f0895, empty HOME,
+eight cores): `signoff run` whole on signoff/sensor_core.toml, then on signoff/sonde.toml. Every block is
+on transistors with junction areas; the sensor core is its drawn layout, extracted with capacitance only,
+and every other block is schematic with estimated wire loads. Options: Gear integration, klu, ngspice's
+default tolerances, one thread a run. signoff/sensor_core.toml printed SIGNOFF PASS (DRC, LVS, extraction,
+its ratio row at every corner and both speeds, its planted layout fault caught). signoff/sonde.toml printed
+SIGNOFF FAIL: function_tt gave no figure at tt, -40 C, fast speed (below), which was not on the pending
+list in that run; it was added to signoff/pending afterwards and CI was not run again. Every other
+failure was on the list. CI took 2095 s of wall time.
 
 ### The whole chain
 
 Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
-weighted cycles; its limit is 0.5 %FS. The chain bench puts a breakpoint 1 ns before each clock edge
-(doc/design-notes.md tells why).
+weighted cycles; its limit is 0.5 %FS.
 
 | Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital budget) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | 0.042 | 0.4173 / 0.4178 | 46.98 | 253.0 + 10 | 243 | 1734 |
-| tt, 1.8 V, 27 C | fast | 0.063 | 0.5394 / 0.5400 | 60.73 | 327.5 + 10 | 195 | 1113 |
-| tt, 1.8 V, 125 C | fast | 0.390 | 0.7180 / 0.7219 | 81.19 | 430.2 + 10 | 189 | 1047 |
-| tt, 1.8 V, -40 C | low-power | 0.060 | 0.4172 / 0.4178 | 46.98 | 97.8 + 3 | 263 | 1484 |
-| tt, 1.8 V, 27 C | low-power | 0.093 | 0.5391 / 0.5400 | 60.73 | 128.0 + 3 | 211 | 966 |
-| tt, 1.8 V, 125 C | low-power | 0.135 | 0.7206 / 0.7219 | 81.19 | 170.8 + 3 | 197 | 847 |
-| slow (ss, 1.62 V, -40 C) | fast | 18.353 | 0.2293 / 0.4128 | 46.43 | 200.2 + 10 | 183 | 959 |
-| slow (ss, 1.62 V, -40 C) | low-power | 0.615 | 0.4110 / 0.4172 | 46.92 | 75.3 + 3 | 196 | 810 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.519 | 0.7207 / 0.7259 | 81.64 | 602.1 + 10 | 191 | 923 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.131 | 0.7246 / 0.7259 | 81.64 | 247.7 + 3 | 204 | 775 |
+| tt, 1.8 V, -40 C | fast | no figure: rstb rose at 5.4 us during the supply ramp | | | | 256.9 | |
+| tt, 1.8 V, 27 C | fast | 0.090 | 0.5363 / 0.5372 | 60.42 | 295.0 + 10 | 186.9 | 913 |
+| tt, 1.8 V, 125 C | fast | 0.159 | 0.7143 / 0.7159 | 80.52 | 389.3 + 10 | 187.8 | 933 |
+| tt, 1.8 V, -40 C | low-power | 0.154 | 0.4148 / 0.4163 | 46.82 | 72.2 + 3 | 264.9 | 1341 |
+| tt, 1.8 V, 27 C | low-power | 0.156 | 0.5356 / 0.5372 | 60.42 | 95.8 + 3 | 199.4 | 834 |
+| tt, 1.8 V, 125 C | low-power | 0.170 | 0.7142 / 0.7159 | 80.52 | 130.1 + 3 | 201.1 | 757 |
+| slow (ss, 1.62 V, -40 C) | fast | no figure: the chain restarted at 175.5 and 255.5 us | | | | 185.8 | |
+| slow (ss, 1.62 V, -40 C) | low-power | 0.159 | 0.4147 / 0.4163 | 46.82 | 54.1 + 3 | 200.8 | 764 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.164 | 0.7165 / 0.7181 | 80.76 | 548.1 + 10 | 185.5 | 822 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.167 | 0.7165 / 0.7181 | 80.76 | 193.8 + 3 | 199.5 | 727 |
 
-The comparator made no wrong decision on an int2 output over 5 mV in any run (comparator_wrong = 0 of
-238 to 248 judged), and rstb rose once in each. The CPU times are those of runs sharing eight cores with
-the rest of CI. `signoff sim signoff/sonde.toml chain --corner tt --at speed=0 --at temp=-40` runs one
-point alone.
-
-- function_tt is met at all six points (worst 0.390 %FS, tt, 125 C, fast).
-- chain_corners misses at slow (V3 of the review of the first landing: regular-Vt switches near
-  threshold at ss, 1.62 V, -40 C) and at fast with fast speed (V4: the OTAs' output range when hot).
-- supply_fast and supply_lp are met at tt, 1.8 V, 27 C with the decimator's budgeted 10 and 3 uA.
-- chain_timepoints (200 or fewer a period) is missed at tt, 27 C, low-power (211), at tt, -40 C (243 and
-  263) and at fast, low-power (204).
+- function_tt is met at five of its six points; at tt, -40 C, fast speed rstb rose during the supply
+  ramp with rst_n low, so the bench's check for a single reset release failed (signoff/pending).
+- chain_corners is met at five of six points; slow, fast speed gives no figure because three flops of the
+  clock generator fall in one solver step (doc/design-notes.md). A hand run of that deck past the restart
+  gave 0.071 %FS on the window after the second release.
+- supply_fast (305.0 uA) and supply_lp (98.8 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
+- chain_timepoints is missed at slow, low-power (200.8) and has no figure at slow, fast speed.
 
 ### The other benches
 
-| Row (bench) | Figures, tt / slow / fast, low-power then fast speed | Limit | Status |
+| Row (bench) | Worst figure and where (CI run) | Limit | Status |
 |---|---|---|---|
-| ratio (ratio.sp, 40 seeds a point) | slow only: mean -/+ 3 sigma 9.819 to 10.174 at -40 C, fast speed (worst); 9.825 to 10.168 low-power; 9.886 to 10.111 at 125 C | 9.8 to 10.2 | met |
-| residual (residual.py, two-point trim at 0 and 100 C) | 0.544, 0.545 / 0.453, 0.455 / 0.711, 0.711 C | 0.5 C | missed at tt and fast; the row asks for the drawn core |
-| pm_loop (stability.sp) | 53.3, 37.9 / 55.8, 43.3 / 47.5, 30.5 deg | 55 deg | missed except at slow, low-power |
-| pm_preamp (stability.sp, worse of two phases) | 85.5, 84.5 / 94.1, 82.9 / 85.1, 84.5 deg | 55 deg | met; slow stands on an operating point that misses R4's 10 mV |
-| pm_int1 (stability.sp, worse of two phases) | 78.9, 80.5 / 75.9, 73.9 / 77.0, 75.8 deg | 55 deg | met; likewise at slow |
-| pm_int2 (stability.sp, worse of two phases) | 73.6, 71.8 / 72.9, 73.6 / 72.6, 69.4 deg | 55 deg | met; likewise at slow |
-| cm_mismatch_loop, _preamp, _int1, _int2 (stability.sp, project rows) | 0.01 to 4.6 mV except at slow: preamp 161 mV (low-power), int1 387 mV (fast speed), int2 24 and 104 mV | 10 mV | missed at slow (V3) |
-| startup (startup.sp, worst of 10 us and 1 ms ramps, clock 50 us late, speed toggle) | 126.8, 99.3 / 121.4, 98.2 / 118.0, 96.9 us | 100 us | missed at low-power |
-| settling (settle.sp, slow, 125 C) | int1 0 and 1.5e-5 %; preamp 6e-5 and 0.017 % | 0.05 % | met |
+| ratio (ratio.sp, 40 seeds a point, drawn core) | 9.838, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.838 to 10.147 | 9.8 to 10.2 | met |
+| residual (residual.py, held operating points, drawn core) | 0.459 C at fast, low-power; 0.310 to 0.459 C over the six points | 0.5 C | met |
+| pm_loop (stability.sp) | 65.4 deg at tt, fast speed; 65.4 to 79.2 | 55 deg | met |
+| pm_preamp, pm_int1, pm_int2 (worse phase) | 83.7 (slow, fast speed), 73.8 and 68.6 deg (fast, fast speed) | 55 deg | met |
+| cm_mismatch_loop, _preamp, _int1, _int2 | 0.41, 1.56, 8.19 (fast, low-power) and 4.59 mV | 10 mV | met |
+| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 26 us at slow, low-power; 8.2 to 26 us | 100 us | met |
+| settling (settle.sp, slow, 125 C) | 0 % at both speeds | 0.05 % | met |
+| sensor_core's core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | met |
 
-Further figures of those runs: the ratio bench's I2 R2 (drop_mv) averages 181.5 mV at slow, -40 C against
-the 200 mV of design review R7, and the tail mirror's headroom 108 mV; the settle bench gives the
-preamp's gain error as -0.15 % at low-power and -0.84 % at fast speed at slow, 125 C (review V6).
+Both planted faults were caught in that run: the sensor loop's compensation at a tenth of its width fails
+pm_loop, and M1's gate taken to the g2 track fails LVS.
 
 Other figures:
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
+| Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 | schematic, drawn core extracted |
+| Crossings (ff at 1.62 V, 125 C; passives against transistors) | all met except the ratio at ff, 1.62 V, 125 C (9.843 nominal): doc/crossings.md | `make crossings` on commit 41d1761 | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
-| Clock phases, 100 fF a phase | advance 4.4 to 10 ns, non-overlap 6.9 to 19 ns, from ff, 1.98 V, 125 C to ss, 1.62 V, -40 C; restart 4 cycles | hand run of cells/clkgen.spice alone, 20 us | schematic |
-| Bias currents at tt, 27 C, speed 1 | ibc 4.58 uA, ib0 9.39 uA, ib1 6.27 uA, ib3 4.20 uA | hand run of cells/bias.spice with diode loads | schematic |
-
-The first landing's chain took 2342 s of CPU and 450 timepoints a period at tt, 27 C, fast; doc/design-notes.md
-tells what changed.
 
 ## Commands
 
