@@ -362,3 +362,15 @@ benches/chain_figures.py on the window after the second release (schematic): den
 comparator decision in 243, 186 timepoints a period. At slow, low-power the window before the restart
 holds only 133 cycles after settling, and the triangular weight over those gives 0.177 %FS (0.61 %FS
 before). That figure uses a shorter window than the row's and is not the row's figure.
+
+## rstb rose during the supply ramp at tt, -40 C, fast speed (open)
+
+In the CI run of commit 28f0895 the chain at tt, -40 C, fast speed gave no figure: rstb rose at 5.4 us,
+while the supply was still ramping and rst_n was low, and again at reset release, so the chain bench's
+check for a single release failed. The clock generator's reset synchroniser (rs1, rs2) and restart
+counter are kit flops without an asynchronous reset, so rst_n reaches rstb only through two clock edges
+at a working supply, and until then the flops' power-up state can raise it. The same point had one
+release in the previous CI run; the cell changes in between moved that state. A maximum step of
+period/10 in a trial of the chain at tt, 27 C, low-power showed the same rise at 6 us. Not mended yet:
+the likely repair is a synchroniser of flops with an asynchronous reset on rst_n, so that rstb is low as
+soon as the logic works, followed by a chain run at that point.
