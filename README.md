@@ -36,8 +36,8 @@ always restarts it on the same clock edge as the analog blocks.
 
 The sensor core is drawn (layout/sensor_core.tcl): Magic Tcl that places the kit's own device generators
 and joins them with straight routes, 131.8 by 221.7 um. One row of 33 res_high_po units holds R1 and R2
-interleaved (R2 at the centre of R1's ten units), the replica's RT and RR, and a dummy at each end and
-between the groups. Above it, M1 sits at the centroid of M2's ten units with a dummy at each end, the tail
+interleaved (R2 at the centre of R1's ten units), the replica's RT and RR, a dummy at each end and one
+between the degeneration pair and the replica's units. Above it, M1 sits at the centroid of M2's ten units with a dummy at each end, the tail
 mirror beside them with MT0 at the centre of its ten outputs, and the pnp pair is drawn as ABBA / BAAB in
 the middle rows of a 6 by 4 array whose outer units are dummies. `make layout` writes
 build/layout/sensor_core.gds (not committed) and doc/sensor_core.png from it.
