@@ -199,6 +199,10 @@ and ikf falling 0.25 %/K), which at 11 uA in each of Q2's units already adds abo
 and more when hot, as the PTAT bias current rises too. Scaling only the core current gave 0.38, 0.34 and
 0.29 C at tt and 0.50, 0.43 and 0.34 C at fast for 0.5, 0.4 and 0.3 of the current.
 
+First attempt: 0.45 of a unit and Ru 145 um long. The current came out lower than in proportion, I2 R2 was
+167 mV at slow, -40 C and the ratio's 3 sigma bound 9.769, a miss, with pm_loop 60.2 and 57.1 deg at tt
+and fast, fast speed on 1.5 pF (signoff sim ratio and stability, schematic).
+
 Fix: the core current is half a unit of the bias (about 2.1 uA a tail unit at tt, so I2 is 19 uA), and
 Ru is 165 um long instead of 58, so that I2 R2 stays at 210 mV at slow, -40 C. The residual is now 0.36,
 0.31 and 0.46 C at tt, slow and fast (signoff sim residual, both speeds, extracted core).
