@@ -52,12 +52,20 @@ test: pytest signoff
 CROSSINGS := fast_low_supply slow_passives_low fast_passives_high
 CROSSING_BENCHES := ratio settle stability startup
 
+# The whole chain also runs at both 1.62 V, 125 C crossings, each speed: four runs of some 20 minutes.
+CROSSING_CHAINS := fast_low_supply:125 slow_passives_low:125
+
 crossings: $(PY) layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  ( signoff sim benches/crossings.toml $$bench --corner $$corner --at speed=1 --samples 0 \
 	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.txt 2>&1; \
 	    echo "$$? $$corner $$bench" >> build/crossings/status ) & \
+	done; done; wait
+	for point in $(CROSSING_CHAINS); do corner=$${point%%:*}; temp=$${point##*:}; for speed in 0 1; do \
+	  ( signoff sim benches/crossings.toml chain --corner $$corner --at speed=$$speed --at temp=$$temp --samples 0 \
+	      --out build/crossings/$$corner/chain_$$speed > build/crossings/$$corner.chain_$$speed.txt 2>&1; \
+	    echo "$$? $$corner chain speed=$$speed temp=$$temp" >> build/crossings/status ) & \
 	done; done; wait
 	grep -h " speed=\|^row" build/crossings/*.txt
 	! grep -v "^0 " build/crossings/status

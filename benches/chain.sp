@@ -5,11 +5,13 @@ sonde-delta whole chain on transistors
 .include $ROOT/cells/modulator.spice
 .include $ROOT/cells/sonde.spice
 
-* clock period and run length: reset released after 100 us, then 4 restart cycles, 32 settling and 256 weighted
+* clock period and run length: reset released at 40 us, once the bias and sensor are up (the startup
+* bench's worst is 26 us after a 10 us ramp), then 4 restart cycles, 32 settling and 256 weighted
 .param period = {1u + 3u * (1 - speed)}
-.csparam tstop = {100u + 300 * period}
+.param treset = 40u
+.csparam tstop = {treset + 300 * period}
 .csparam maxstep = {period / 25}
-.csparam periods = {100u / period + 300}
+.csparam periods = {treset / period + 300}
 
 * supply, reference and pins through their source impedances
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -27,7 +29,7 @@ vguide guide 0 pulse(0 1 {period / 2 - 1n} 1n 1n {period / 2 - 1n} {period})
 rguide guide 0 1k
 vspeed speedsrc 0 pwl(0 0 10u {speed * vdd})
 rspeed speedsrc speed 1k
-vreset resetsrc 0 pwl(0 0 100u 0 100.001u {vdd})
+vreset resetsrc 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
 rreset resetsrc rst_n 1k
 
 * the IP, its outputs loaded as by the decimator's input

@@ -65,7 +65,7 @@ cspd spd vss 5f
 
 .control
 set num_threads=1
-save i(vleg1) i(vleg2)
+save i(vleg1) i(vleg2) v(rstb)
 
 * Each case's time runs from its reference instant to the last instant at which either leg's current,
 * averaged over 4 us (whole periods at both speeds) and placed at the middle of that span, lies outside
@@ -87,6 +87,10 @@ alterparam pulses = $&count
 alterparam ttoggle = $&toggle
 reset
 tran $&step $&stop 0 200n
+
+* rstb while rst_n is low: the reset synchroniser must hold it down from power-up on
+meas tran rstb_reset_ramp10 max v(rstb) from=0 to=100u
+set held_ramp10 = "$&rstb_reset_ramp10"
 
 * leg currents before the toggle, averaged over the simulator's own points
 let from = toggle - 10 * period
@@ -150,6 +154,8 @@ alterparam pulses = 1e9
 alterparam ttoggle = 1
 reset
 tran $&step $&stop 0 200n
+meas tran rstb_reset_clklate max v(rstb) from=0 to=100u
+set held_clklate = "$&rstb_reset_clklate"
 linearize i(vleg1) i(vleg2)
 let size = length(time)
 let points = floor(window / step + 0.5)
@@ -174,9 +180,7 @@ destroy all
 
 * case 3: 1 ms ramp, reset released 90 us after it
 * The clock starts at 900 us, 90 % of the way up, and not with the supply: clocked from the start, the
-* ramp alone takes some 700 s of CPU at fast speed. Until the reset is released rstb holds the loop's
-* CMFB node, so the clock moves nothing in the sensor before then; a CMFB left free would start here
-* unrefreshed, as in case 2, which is the harder start.
+* ramp alone takes some 700 s of CPU at fast speed. The loop's CMFB then starts unrefreshed, as in case 2.
 let start = 1m
 let stop = 1090u + 40 * period
 let stop = stop * (stop ge start + span) + (start + span) * (stop lt start + span)
@@ -185,6 +189,8 @@ alterparam tclock = 900u
 alterparam treset = 1090u
 reset
 tran $&step $&stop 0 200n
+meas tran rstb_reset_ramp1ms max v(rstb) from=0 to=1090u
+set held_ramp1ms = "$&rstb_reset_ramp1ms"
 linearize i(vleg1) i(vleg2)
 let size = length(time)
 let points = floor(window / step + 0.5)
@@ -213,6 +219,13 @@ let worst = worst * (worst ge $time_toggle) + $time_toggle * (worst lt $time_tog
 let worst = worst * (worst ge $time_clklate) + $time_clklate * (worst lt $time_clklate)
 let worst = worst * (worst ge $time_ramp1ms) + $time_ramp1ms * (worst lt $time_ramp1ms)
 echo "t_start_us = $&worst"
+
+* highest rstb while rst_n was low, over the three cases with a reset
+let held = $held_ramp10
+let held = held * (held ge $held_clklate) + $held_clklate * (held lt $held_clklate)
+let held = held * (held ge $held_ramp1ms) + $held_ramp1ms * (held lt $held_ramp1ms)
+let rstb_in_reset_mv = 1000 * held
+echo "rstb_in_reset_mv = $&rstb_in_reset_mv"
 rusage time
 .endc
 .end

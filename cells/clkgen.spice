@@ -88,11 +88,13 @@ XPlat lat v1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XNlat lat v1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * synchronise rst_n and speed, two flops each; a third flop keeps the previous speed
-Xr1 clki rst_n vss vss vdd vdd rs1 sky130_fd_sc_hd__dfxtp_1
-Xr2 clki rs1 vss vss vdd vdd rs2 sky130_fd_sc_hd__dfxtp_1
-Xs1 clki speed vss vss vdd vdd sp1 sky130_fd_sc_hd__dfxtp_1
-Xs2 clki sp1 vss vss vdd vdd sp2 sky130_fd_sc_hd__dfxtp_1
-Xs3 clki sp2 vss vss vdd vdd sp3 sky130_fd_sc_hd__dfxtp_1
+* The reset pair clears at once on rst_n, so rstb is low whenever rst_n is, from power-up on; its
+* release still takes two clock edges.
+Xr1 vdd vss clki vdd rst_n rs1 clkgen_flop
+Xr2 vdd vss clki rs1 rst_n rs2 clkgen_flop
+Xs1 vdd vss clki speed vdd sp1 clkgen_flop
+Xs2 vdd vss clki sp1 vdd sp2 clkgen_flop
+Xs3 vdd vss clki sp2 vdd sp3 clkgen_flop
 
 * restart: go falls for a reset or for one cycle after a speed change
 Xchg sp2 sp3 vss vss vdd vdd chg sky130_fd_sc_hd__xor2_1
@@ -101,8 +103,10 @@ Xgo chg rs2 vss vss vdd vdd go sky130_fd_sc_hd__and2b_1
 * count 00, 01, 10, 11 and hold while go is high; clear while it is low
 Xc0 q1 q0b go vss vss vdd vdd c0 sky130_fd_sc_hd__o21a_1
 Xc1 q1 q0 go vss vss vdd vdd c1 sky130_fd_sc_hd__o21a_1
-Xq0 clki c0 vss vss vdd vdd q0 q0b sky130_fd_sc_hd__dfxbp_1
-Xq1 clki c1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+Xq0 vdd vss clki c0 vdd q0 clkgen_flop
+Xq1 vdd vss clki c1 vdd q1 clkgen_flop
+XPq0b q0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNq0b q0b q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * rstb falls with go and rises after the count: four cycles low
 Xrb q1 q0 go vss vss vdd vdd rstb sky130_fd_sc_hd__and3_2
@@ -122,3 +126,55 @@ Cw10 rstb vss 20f
 Cw11 spd vss 10f
 
 .ends clkgen
+
+* static master-slave flop, rising edge, asynchronous clear on rn (tie rn to vdd where unused)
+* The kit's flops carry no junction areas, so each storage node holds a femtocoulomb or two, under
+* ngspice's charge tolerance, and the step control never looked at them: three fell in one solver step
+* at slow. Here every device carries its junctions and the storage nodes some 3 to 4 fF.
+.subckt clkgen_flop vdd vss ck d rn q
+
+* local clock: cn is ck inverted, cp is ck
+XPc1 cn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNc1 cn ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPc2 cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNc2 cp cn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* master: follows d while ck is low
+XNm1 d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPm1 d cp m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* mb is m and rn inverted: a clear forces it high
+XPa1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPa2 mb rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNa1 mb m ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNa2 ma rn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* master keeper, closed while ck is high
+XPk1 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNk1 mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk2 mf cp m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk2 mf cn m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* slave: takes mb while ck is high
+XNs1 mb cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPs1 mb cn s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* slave inverted, then two stages to q
+* Clock to q must outlast the next flop's master closing, which ends when cp has risen: without the two
+* stages a synchroniser's second flop took its first's new value on the same edge at ff, 1.98 V.
+XPq qa s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNq qa s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPo1 qx qa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNo1 qx qa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPo2 q qx vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XNo2 q qx vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84
+
+* slave keeper, qa and rn inverted, closed while ck is low: a clear forces s high and q low
+XPb1 sf qa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPb2 sf rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNb1 sf qa sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNb2 sb rn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNk3 sf cn s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk3 sf cp s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+.ends clkgen_flop

@@ -337,7 +337,7 @@ at 27 C), because the pmos replica's margin at quarter bias is n VT ln 16, and t
 0.12 V (slow, -40 C, 1.5 uA of ib) to 0.14 V (tt, 2.35 uA), where their output conductance is high. A
 larger density ratio gives that back but takes the upper swing at ss, 1.62 V, 125 C.
 
-## The chain restarted itself at slow: three flops fell in one step (open)
+## The chain restarted itself at slow: three flops fell in one step
 
 With the lvt switches and the new cascode bias, the chain at slow restarted once at each speed: rstb
 fell at 237.03 us at fast speed and at 778.0 us at low-power, though rst_n and speed were steady (signoff
@@ -357,8 +357,8 @@ Tried, on the same hand deck to 239 us: a maximum step of period/50 instead of p
 control removes the fall, which points at the solver rather than the circuit, but the two cheaper ones
 cost two to three times the CPU of the whole bench as it stands. A maximum step of period/10, tried on the whole
 chain at tt, 27 C, low-power for chain_timepoints, saved 9 timepoints a period but made rstb rise once
-during the supply ramp, at 6 us, with rst_n low. The chain bench keeps period/25, and chain_corners at
-slow stays in signoff/pending.
+during the supply ramp, at 6 us, with rst_n low. The chain bench kept period/25, and chain_corners at
+slow stayed in signoff/pending until the fix below.
 
 Hand run of the same deck at slow, fast speed, with its stop moved from 400 to 550 us, figures from
 benches/chain_figures.py on the window after the second release (schematic): density 0.41697 against
@@ -367,14 +367,58 @@ comparator decision in 243, 186 timepoints a period. At slow, low-power the wind
 holds only 133 cycles after settling, and the triangular weight over those gives 0.177 %FS (0.61 %FS
 before). That figure uses a shorter window than the row's and is not the row's figure.
 
-## rstb rose during the supply ramp at tt, -40 C, fast speed (open)
+A review run of the CI deck of commit eff818e by hand, with signoff's start-up file, repeated exactly
+(74326 accepted timepoints, restarts at 175.5 and 255.5 us), and with its stop moved by 3 ns the restarts
+stayed. At 170.03 us rs1, sp1 and q0 fell from 1.620 to 0.005 V in one 1.47 ns step, 30 ns after the
+clock's falling edge, with vdd, the clock and their D inputs flat. chgtol = 1e-16 removed the restart at
+3.6 times the timepoints and 2.2 times the CPU (1046 s against 484 s). The same fall restarted the chain
+at ff, 1.62 V, 125 C, fast speed.
+
+The cause is the kit flops' netlists. They carry no junction areas, so a storage node holds one or two
+femtocoulombs, under ngspice's charge tolerance of 10 fC, and the step control does not see a latch
+change state inside a step. Fix: the clock generator's seven flops are now its own (clkgen_flop in
+cells/clkgen.spice), a static master-slave flop of 30 devices that each carry their junction areas, so
+every storage node holds 3 to 4 fF of drain junction and gate. It costs no timepoints: the clock
+generator alone, 100 fF a phase, takes 166 accepted timepoints a period at tt against 175 with the kit
+flops (hand run, 90 us).
+
+| Run (schematic, drawn core extracted) | Restarts | Timepoints a period | Transient CPU |
+|---|---|---|---|
+| slow, fast speed, kit flops, CI deck of eff818e (review run) | 2 (175.5, 255.5 us) | 185.8 | 484 s |
+| the same, chgtol = 1e-16 (review run) | 0 | 3.6 times as many | 1046 s |
+| the same, maximum step period/50 (hand run to 239 us) | 0 | | 536 s |
+| the same, trtol = 1 (hand run to 239 us) | 0 | | 1595 s |
+| the same, reltol = 1e-4 (hand run to 239 us) | 0 | | 1769 s |
+| slow, fast speed, own flops (signoff sim chain --corner slow --at speed=1) | 0 | 184.4 | 1737 s |
+| the same deck with its stop moved by 3 ns (hand run, signoff's start-up file) | 0 | 184.5 | 1764 s |
+
+The two own-flop runs were made with the reset released at 40 us and the machine's eight cores shared by
+four to six runs, so their CPU is not comparable with the review's 484 s, which ran alone; their
+timepoint counts are. Both gave 0.0722 %FS, one rstb release at 44.5 us and no wrong comparator decision
+in 240.
+
+## The first own flop released reset one cycle early at ff, 1.98 V
+
+In a hand run of the clock generator alone (tt, ss at 1.62 V, ff at 1.62 and 1.98 V; rst_n released at
+30 us, pulsed low at 50.3 us, speed changed at 70.2 us), the first own flop released rstb at 33.5 us at
+ff, 1.98 V and at 34.5 us everywhere else. Its output was one inverter after the slave node, so its clock
+to q was as short as the time the next flop's master took to close (until cp has risen), and the
+synchroniser's second flop took its first's new value on the same edge. Fix: two more inverters to q. The
+same run then released rstb 4.5 us after rst_n at every corner, cleared it within 1 ns of rst_n falling,
+restarted for four cycles on the speed change, and held it at 16 to 23 mV while rst_n was low.
+
+## rstb rose during the supply ramp at tt, -40 C, fast speed
 
 In the CI run of commit 28f0895 the chain at tt, -40 C, fast speed gave no figure: rstb rose at 5.4 us,
 while the supply was still ramping and rst_n was low, and again at reset release, so the chain bench's
 check for a single release failed. The clock generator's reset synchroniser (rs1, rs2) and restart
-counter are kit flops without an asynchronous reset, so rst_n reaches rstb only through two clock edges
-at a working supply, and until then the flops' power-up state can raise it. The same point had one
-release in the previous CI run; the cell changes in between moved that state. A maximum step of
-period/10 in a trial of the chain at tt, 27 C, low-power showed the same rise at 6 us. Not mended yet:
-the likely repair is a synchroniser of flops with an asynchronous reset on rst_n, so that rstb is low as
-soon as the logic works, followed by a chain run at that point.
+counter were kit flops without an asynchronous reset, so rst_n reached rstb only through two clock edges
+at a working supply, and until then the flops' power-up state could raise it. The same point had one
+release in the previous CI run; the cell changes in between moved that state. The chain at ff, 1.62 V,
+-40 C, low-power did the same in a review run.
+
+Fix: the reset synchroniser's two flops clear asynchronously on rst_n (D of the first tied high), so
+rstb is low whenever rst_n is, and its release stays synchronous. Before the logic wakes, near 0.8 V of
+supply, rstb drifts up to about 0.1 V (98 mV at slow in the chain run above) and is then pulled to 0. The
+startup bench prints the highest rstb while rst_n is low in each case with a reset, and a project row
+(rstb_in_reset) holds it under 250 mV: 20.8 mV at tt, fast speed (signoff sim startup).
