@@ -75,6 +75,15 @@ inint12 xmodulator.o1n xmodulator.sn1 dc 0 ac 0
 inint21 xmodulator.o2p xmodulator.sp2 dc 0 ac 0
 inint22 xmodulator.o2n xmodulator.sn2 dc 0 ac 0
 
+* series and shunt injection in the bias's core-current loop, across its top unit XRbt (xt to xs)
+inbias xbias.xt xbias.xs dc 0 ac 0
+isbias 0 xbias.xt dc 0 ac 0
+
+* copy of that unit, for its admittance at the run's temperature
+xrbcopy rbcopya rbcopyb vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+vrbcopya rbcopya 0 dc 0 ac 0
+vrbcopyb rbcopyb 0 dc 0 ac 1
+
 * copy of the preamplifier's offset-storing switch (XSfpn, XSfpp), biased as the original
 * Its admittance, from vsfcopya, is needed to better than 1/T: the switch model's gds alone misses its
 * diffusion resistance by 4 % and turns the loop gain's sign at 10 kHz. The bench checks the copy's gds.
@@ -144,7 +153,7 @@ la16 b16 xmodulator.a2n 1meg
 .control
 set num_threads=1
 set anchored = ( xloop.xota.cmc xpreamp.xota.cmc xmodulator.xint1.cmc xmodulator.xint2.cmc xpreamp.xp xpreamp.xn xmodulator.sp1 xmodulator.sn1 xmodulator.sp2 xmodulator.sn2 xmodulator.a1p xmodulator.a1n xmodulator.r1p xmodulator.r1n xmodulator.a2p xmodulator.a2n )
-save g1 g2 g1c g2c pre_p pre_n xmodulator.o1p xmodulator.o1n xmodulator.o2p xmodulator.o2n i(vbreak1) i(vbreak2) i(vsfcopya) ph2a ph2ab vdd vss $anchored
+save xbias.gc xbias.xt xbias.xs i(vrbcopya) g1 g2 g1c g2c pre_p pre_n xmodulator.o1p xmodulator.o1n xmodulator.o2p xmodulator.o2n i(vbreak1) i(vbreak2) i(vsfcopya) ph2a ph2ab vdd vss $anchored
 
 * capacitor-only nodes in each held phase: cmc, and in ph1 the preamplifier's inputs and the virtual
 * grounds; in ph2 the virtual grounds, the shorted sampling plates and int1's reference plates
@@ -165,13 +174,13 @@ let dm2 = v(pre_n) - v(pre_p)
 let dm3 = v(xmodulator.o1p) - v(xmodulator.o1n)
 let dm4 = v(xmodulator.o2p) - v(xmodulator.o2n)
 
-* results, by loop (sensor, preamplifier, int1, int2) and held phase (ph1, then ph2)
+* results, by loop (sensor, preamplifier, int1, int2, bias) and held phase (ph1, then ph2)
 setplot const
-let pm = vector(8)
-let ugf = vector(8)
-let crossings = vector(8)
-let cmerr = vector(8)
-let dmerr = vector(8)
+let pm = vector(10)
+let ugf = vector(10)
+let crossings = vector(10)
+let cmerr = vector(10)
+let dmerr = vector(10)
 let settle = vector(4)
 let copyerr = 0
 let loop = 0
@@ -232,6 +241,7 @@ foreach phase 1 2
     let cmheld[ota] = {$cm}[before] + weight * ({$cm}[after] - {$cm}[before])
     let ota = ota + 1
   end
+  let gcheld = v(xbias.gc)[before] + weight * (v(xbias.gc)[after] - v(xbias.gc)[before])
   let ota = 0
   foreach dm dm1 dm2 dm3 dm4
     let dmheld[ota] = {$dm}[before] + weight * ({$dm}[after] - {$dm}[before])
@@ -256,6 +266,7 @@ foreach phase 1 2
     let const.dmerr[const.loop + ota] = 1e3 * abs(dmop[ota] - {$tranplot}.dmheld[ota])
     let ota = ota + 1
   end
+  let const.cmerr[const.loop + 4] = 1e3 * abs(v(xbias.gc) - {$tranplot}.gcheld)
 
   * bias the switch copy as the original, and check it in ph2, where the switch is on
   let bias = v(xpreamp.xp)
@@ -360,8 +371,24 @@ foreach phase 1 2
   let t = (tv * ti - 1) / (tv + ti + 2)
   set tplot4 = $curplot
 
+  * bias: the core current's loop across XRbt, xt to xs
+  alter @inbias[acmag] = 1
+  ac dec 20 10k 1g
+  set vrun = $curplot
+  alter @inbias[acmag] = 0
+  alter @isbias[acmag] = 1
+  ac dec 20 10k 1g
+  alter @isbias[acmag] = 0
+  let y = i(vrbcopya)
+  let vy = {$vrun}.v(xbias.xt)
+  let tv = -vy / (vy + 1 / y)
+  let ix = y * (v(xbias.xt) - v(xbias.xs))
+  let ti = (1 - ix) / ix
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  set tplot5 = $curplot
+
   * keep the worst phase margin over each loop gain's falling unity crossings
-  foreach tplot $tplot1 $tplot2 $tplot3 $tplot4
+  foreach tplot $tplot1 $tplot2 $tplot3 $tplot4 $tplot5
     setplot $tplot
     let gain = db(t)
     let angle = 180 / pi * cph(t)
@@ -382,34 +409,40 @@ end
 
 * print each figure that has its crossings, worst of the two phases
 setplot const
-if crossings[0] * crossings[4] gt 0
-  let worst = pm[0] * (pm[0] le pm[4]) + pm[4] * (pm[0] gt pm[4])
+if crossings[0] * crossings[5] gt 0
+  let worst = pm[0] * (pm[0] le pm[5]) + pm[5] * (pm[0] gt pm[5])
   echo pm_loop_deg = $&worst
 else
   echo the sensor loop gain has no unity crossing: pm_loop_deg not measured
 end
-if (crossings[1] * crossings[5] gt 0) * (copyerr lt 1)
-  let worst = pm[1] * (pm[1] le pm[5]) + pm[5] * (pm[1] gt pm[5])
+if (crossings[1] * crossings[6] gt 0) * (copyerr lt 1)
+  let worst = pm[1] * (pm[1] le pm[6]) + pm[6] * (pm[1] gt pm[6])
   echo pm_preamp_deg = $&worst
 else
   echo no unity crossing, or the switch copy differs from the original by $&copyerr %: pm_preamp_deg not measured
 end
-if crossings[2] * crossings[6] gt 0
-  let worst = pm[2] * (pm[2] le pm[6]) + pm[6] * (pm[2] gt pm[6])
+if crossings[2] * crossings[7] gt 0
+  let worst = pm[2] * (pm[2] le pm[7]) + pm[7] * (pm[2] gt pm[7])
   echo pm_int1_deg = $&worst
 else
   echo the int1 loop gain has no unity crossing: pm_int1_deg not measured
 end
-if crossings[3] * crossings[7] gt 0
-  let worst = pm[3] * (pm[3] le pm[7]) + pm[7] * (pm[3] gt pm[7])
+if crossings[3] * crossings[8] gt 0
+  let worst = pm[3] * (pm[3] le pm[8]) + pm[8] * (pm[3] gt pm[8])
   echo pm_int2_deg = $&worst
 else
   echo the int2 loop gain has no unity crossing: pm_int2_deg not measured
 end
+if crossings[4] * crossings[9] gt 0
+  let worst = pm[4] * (pm[4] le pm[9]) + pm[9] * (pm[4] gt pm[9])
+  echo pm_bias_deg = $&worst
+else
+  echo the bias loop gain has no unity crossing: pm_bias_deg not measured
+end
 
 * phase margins and unity-gain frequencies by phase
 let measured = 0
-foreach stem loop_ph1 preamp_amplify int1_hold int2_hold loop_ph2 preamp_store int1_integrate int2_integrate
+foreach stem loop_ph1 preamp_amplify int1_hold int2_hold bias_ph1 loop_ph2 preamp_store int1_integrate int2_integrate bias_ph2
   if crossings[measured] gt 0
     let figure = pm[measured]
     echo pm_{$stem}_deg = $&figure
@@ -420,21 +453,23 @@ foreach stem loop_ph1 preamp_amplify int1_hold int2_hold loop_ph2 preamp_store i
 end
 
 * operating points against the transient, worse phase
-let figure = cmerr[0] * (cmerr[0] ge cmerr[4]) + cmerr[4] * (cmerr[0] lt cmerr[4])
+let figure = cmerr[0] * (cmerr[0] ge cmerr[5]) + cmerr[5] * (cmerr[0] lt cmerr[5])
 echo cm_mismatch_loop_mv = $&figure
-let figure = cmerr[1] * (cmerr[1] ge cmerr[5]) + cmerr[5] * (cmerr[1] lt cmerr[5])
+let figure = cmerr[1] * (cmerr[1] ge cmerr[6]) + cmerr[6] * (cmerr[1] lt cmerr[6])
 echo cm_mismatch_preamp_mv = $&figure
-let figure = cmerr[2] * (cmerr[2] ge cmerr[6]) + cmerr[6] * (cmerr[2] lt cmerr[6])
+let figure = cmerr[2] * (cmerr[2] ge cmerr[7]) + cmerr[7] * (cmerr[2] lt cmerr[7])
 echo cm_mismatch_int1_mv = $&figure
-let figure = cmerr[3] * (cmerr[3] ge cmerr[7]) + cmerr[7] * (cmerr[3] lt cmerr[7])
+let figure = cmerr[3] * (cmerr[3] ge cmerr[8]) + cmerr[8] * (cmerr[3] lt cmerr[8])
 echo cm_mismatch_int2_mv = $&figure
-let figure = dmerr[0] * (dmerr[0] ge dmerr[4]) + dmerr[4] * (dmerr[0] lt dmerr[4])
+let figure = cmerr[4] * (cmerr[4] ge cmerr[9]) + cmerr[9] * (cmerr[4] lt cmerr[9])
+echo op_mismatch_bias_mv = $&figure
+let figure = dmerr[0] * (dmerr[0] ge dmerr[5]) + dmerr[5] * (dmerr[0] lt dmerr[5])
 echo dm_mismatch_loop_mv = $&figure
-let figure = dmerr[1] * (dmerr[1] ge dmerr[5]) + dmerr[5] * (dmerr[1] lt dmerr[5])
+let figure = dmerr[1] * (dmerr[1] ge dmerr[6]) + dmerr[6] * (dmerr[1] lt dmerr[6])
 echo dm_mismatch_preamp_mv = $&figure
-let figure = dmerr[2] * (dmerr[2] ge dmerr[6]) + dmerr[6] * (dmerr[2] lt dmerr[6])
+let figure = dmerr[2] * (dmerr[2] ge dmerr[7]) + dmerr[7] * (dmerr[2] lt dmerr[7])
 echo dm_mismatch_int1_mv = $&figure
-let figure = dmerr[3] * (dmerr[3] ge dmerr[7]) + dmerr[7] * (dmerr[3] lt dmerr[7])
+let figure = dmerr[3] * (dmerr[3] ge dmerr[8]) + dmerr[8] * (dmerr[3] lt dmerr[8])
 echo dm_mismatch_int2_mv = $&figure
 
 * common-mode kicks in the held ph2
