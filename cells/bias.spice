@@ -18,14 +18,14 @@ XMs3 nb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=
 
 * core current: v3 = vref / 3 held across nine units of the core's Ru, so ibc Ru = vref / 27
 * A constant-gm current's I R spreads with mobility and temperature; this one's holds at every corner.
-XMAt vt nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of Mp1, 1.1 uA
-XMA1 da v3 vt vt sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: the inputs sit at 0.3 V
-XMA2 gc xs vt vt sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 gc da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNb dp gc vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4 keeps gc under the amplifier's top at ff, 125 C
-XMPd dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPb xt dp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMAt vt nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of Mp1, 0.28 uA: low gm for the 2 pF pole
+XMA1 da v3 vt vt sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular Vt lifts vt 0.5 V over gc, 0.2 V under vdd at ss, -40 C
+XMA2 gc xs vt vt sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gates keep the mirror pole near 20 MHz
+XMA4 gc da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNb dp gc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 4 keeps gc under 0.7 V at ss, -40 C
+XMPd dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gates: the dp pole stays above 40 MHz
+XMPb xt dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRbt xt xs vss sky130_fd_pr__res_high_po w=5.73 l=134.5 $ carries the stability bench's series injection; the sense is below it
 XRb1 xs xb1 vss sky130_fd_pr__res_high_po w=5.73 l=134.5 $ unit as the core's Ru
 XRb2 xb1 xb2 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
@@ -36,10 +36,10 @@ XRb6 xb5 xb6 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
 XRb7 xb6 xb7 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
 XRb8 xb7 xb8 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
 XRb9 xb8 vss vss sky130_fd_pr__res_high_po w=5.73 l=134.5
-XCc gc vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: the dominant pole, under the sense node's Rb C pole
+XCc gc vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: 1.2 MHz crossover, under the pole of Rb and its own capacitance
 
 * ibc: a copy of MNb, speed-independent
-XMNe ibc gc vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit as MNb, both drains near 1 V
+XMNe ibc gc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as MNb, both drains near 1 V
 
 * start-up of the core current: while kick is high, lift gc
 * At zero current xs sits under v3, so the amplifier drives gc up too; kick covers the time before nb is up.

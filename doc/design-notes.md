@@ -378,3 +378,50 @@ release in the previous CI run; the cell changes in between moved that state. A 
 period/10 in a trial of the chain at tt, 27 C, low-power showed the same rise at 6 us. Not mended yet:
 the likely repair is a synchroniser of flops with an asynchronous reset on rst_n, so that rstb is low as
 soon as the logic works, followed by a chain run at that point.
+
+## Sensor core at 4 and 40 uA: a tail stand-in that follows vdsat
+
+The core ran at 1.87 and 18.67 uA instead of the specification's 4 and 40 uA, and its replica's tail
+stand-in was 9 Ru, a drop that scales with the core current, which itself came from the constant-gm bias.
+At ff, 1.62 V, 125 C the loop's gates sat at 176 mV, under the loop OTA's output range, and the ratio was
+9.843 on nominal devices. No number of Ru units fits both ends, as the review of the corners repairs
+showed: slow, -40 C needs at least 0.57 I1 R1 of stand-in, ff at 1.62 V allows at most 0.41 I1 R1.
+
+The core now runs 12 pnp units a side (3.3 uA a unit in Q2 at tt) with Ru at w 5.73, and its core
+current comes from vref across Ru units (next note), so I1 R1 holds near 300 mV. The stand-in is two
+tail units feeding rtail and a tail unit (MRF) as a follower from rtail, its gate on a diode (MRD) at a
+fixed multiple of the tail's current density. rtail then sits Vsg(k J) - Vsg(J) under vdd, which
+follows vdsat in weak and strong inversion as the OTA's cascode bias does. A hand DC run of the stand-in
+alone at 4.4 uA gave these drops (tail unit vdsat in brackets):
+
+| k | tt, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 125 C | ss, 1.62 V, 125 C, low passives |
+|---|---|---|---|---|
+| 4 | 161 mV (124) | 133 mV (96) | 191 mV (160) | 181 mV (146) |
+| 6 | 209 mV | 172 mV | 250 mV | 237 mV |
+| 8 | 250 mV | 207 mV | 298 mV | 285 mV |
+
+k = 6 was taken (MRD 4/4 at half the tail's current). The ratio bench on the schematic core then gave
+I1 = 4.05 uA and I2 = 40.5 uA at tt, 27 C, I2 R2 of 300 to 337 mV and the gates' common mode at 407 mV
+(slow, -40 C), 622 mV (slow, 125 C), 1020 mV (fast), 698 mV (ff, 1.62 V, 125 C) and 581 mV (ss, 1.62 V,
+125 C, low passives), with 101 mV of tail headroom at slow, -40 C (signoff sim ratio, --samples 0,
+fast speed, schematic; first bias amplifier, next note). Over 40 seeds at slow, -40 C the headroom's
+sigma is 15 mV, mostly MRD's mismatch, and its worst seed 70 mV.
+
+## Core current from vref: the first amplifier had no headroom and 49 deg
+
+The core current is a V-to-I loop in the bias block: an amplifier holds xs at v3 = vref / 3, the vcm
+divider's tap, across nine Ru units, and MNb's copy MNe sinks ibc. The first amplifier had an lvt pmos
+pair at 1.1 uA with W/L 4/1 loads, and MNb, MPd, MPb and MNe at 16/4. The stability bench gave pm_bias
+49.0 deg at tt, fast speed, crossover 2.9 MHz (signoff sim stability, schematic). The sense node's pole
+(Rb with its own capacitance) and the 64 um^2 gates on gc and dp sat near the crossover. The lvt pair's
+source also sat only 0.19 V over gc at tt and 0.08 V at ff, 1.62 V, 125 C, because the pair's Vsg is small
+at 0.3 V of input while MNb's gate needs 0.57 to 0.69 V.
+
+Tried: moving the sense to v4 over twelve units. It gave the pair 0.24 V at ff, 1.62 V, 125 C but still
+35 deg at tt with 2 pF.
+
+Fix: a regular-Vt pair at 0.28 uA (its source 0.58 V over gc or more, 0.2 V under vdd at ss, 1.62 V,
+-40 C), 1/2 mirror loads, and MNb, MPd, MPb and MNe at 8/2. A hand AC run of the bias with the core's
+diode as its load, with the stability bench's injections, gave 75.1 deg at tt, 73.6 at ss, 1.62 V, -40 C,
+77.2 and 76.4 at ff, 125 C at 1.62 and 1.98 V and 77.4 at ss, 1.62 V, 125 C with low passives, crossover
+1.0 to 1.4 MHz (schematic).
