@@ -7,7 +7,8 @@ architecture and the locked rows (R1 to R10), and once more by reading the plan 
 with simulations of its own (V1 to V7): the chain at tt, 27 C at both speeds, the other corners, and
 single-block decks at slow and fast. Each case below held. The table gives its severity, the fix that
 went into the design (or that it still needs), and the test or run that covers it. Whether each test has
-been built and what it has shown is kept in doc/review.md.
+been built and what it has shown is kept in doc/review.md. The corners landing was reviewed once more
+(W1 to W6, and P1 to P3 on its repairs); the sensor core's cases W1 and W5 are in the table so far.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +158,23 @@ been built and what it has shown is kept in doc/review.md.
      - minor
      - One folder, doc/. Each figure names the run that made it.
      - README and doc/.
+   * - W1
+     - The core ran at 1.87 and 18.67 uA at tt instead of the specification's 4 and 40 uA. Four pnp units a
+       side at 4 uA a unit would put the residual at fast past its margin (0.50 C measured at 5 uA a unit).
+     - serious
+     - 4 and 40 uA at tt with 12 pnp units a side (3.3 uA a unit in Q2), a 4 x 6 common centroid in a
+       6 x 8 array with 24 dummies; Ru at w 5.73, twice the width, l 134.5.
+     - core bench (I1, I2 at tt); ratio row over 40 seeds at slow; residual row.
+   * - W5, P1
+     - The replica's tail stand-in was 9 Ru and the core current came from the constant-gm bias, so I1 R1
+       spread from 215 to 572 mV and the loop's gates fell to 176 mV at ff, 1.62 V, 125 C, under the loop
+       OTA's output range (ratio 9.843 on nominal devices). No number of Ru serves both ends.
+     - serious
+     - The stand-in is two tail units and a tail-unit follower whose gate sits on a diode at 6 times the
+       tail's current density, so the tail's Vsd follows its vdsat. ibc comes from vref / 3 across nine Ru
+       units in the bias block (its own loop, start-up and 2 pF compensation), so I1 R1 holds near 300 mV.
+     - gate_cm_mv from the ratio and core benches at slow -40 and 125 C, fast and both 1.62 V, 125 C
+       crossings; the ratio row; pm_bias and op_mismatch_bias rows from the stability bench; startup row.
 
 Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
 ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a

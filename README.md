@@ -111,6 +111,26 @@ Other figures:
 | Crossings (ff at 1.62 V, 125 C; passives against transistors) | all met except the ratio at ff, 1.62 V, 125 C (9.843 nominal): doc/crossings.md | `make crossings` on commit 41d1761 | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
+### Sensor core at 4 and 40 uA (schematic, before the redraw)
+
+The core now runs at the specification's 4 and 40 uA with 12 pnp units a side, its tail stand-in
+follows the tail mirror's vdsat, and its core current comes from vref across Ru units in the bias block.
+The drawn core has not been redrawn to this device list yet, so signoff/sonde.toml simulates the
+schematic core for now (its layout key is removed), and CI has not been run on it. Every figure below
+is schematic, nominal devices unless seeds are given, one bench at one corner at a time with
+`signoff sim` (fast speed unless stated).
+
+| Figure | Value | Run |
+|---|---|---|
+| I1, I2 at tt, 27 C | 4.051, 40.51 uA, ratio 10.000 | `core --corner tt --at speed=1` on signoff/sensor_core.toml without its layout lines |
+| I2 R2 (drop_mv) | 305.7 mV (slow, -40 C) to 317.3 mV (ff, 1.62 V, 125 C) | `ratio --samples 0` at each point below |
+| Gates' common mode (gate_cm_mv) | 399.7 (slow, -40 C), 621.8 (slow, 125 C), 1059.9 (fast), 725.5 (ff, 1.62 V, 125 C), 585.8 (ss, 1.62 V, 125 C, low passives), 713.5 (tt) | the same runs; crossings from benches/crossings.toml |
+| Tail headroom over vdsat at slow, -40 C | 100.9 mV nominal, 77.6 mV at the worst of 40 seeds | `ratio --corner slow` |
+| Ratio, 3 sigma bounds of 40 seeds at slow | 9.889 to 10.115 (-40 C, fast), 9.895 to 10.110 (-40 C, low-power), 9.893 to 10.112 (125 C, fast), 9.896 to 10.109 (125 C, low-power) | `ratio --corner slow`, each point |
+| Residual | 0.153 C (tt), 0.161 C (fast) | `residual --at speed=1` |
+| pm_loop, pm_bias | 72.97 and 75.08 deg (tt), 67.40 and 76.48 deg (fast) | `stability --at speed=1` |
+| Startup | 14 us (tt, fast speed), 16.4 us (tt, low-power) | `startup` |
+
 ## Commands
 
 The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose

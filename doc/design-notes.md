@@ -400,12 +400,12 @@ alone at 4.4 uA gave these drops (tail unit vdsat in brackets):
 | 6 | 209 mV | 172 mV | 250 mV | 237 mV |
 | 8 | 250 mV | 207 mV | 298 mV | 285 mV |
 
-k = 6 was taken (MRD 4/4 at half the tail's current). The ratio bench on the schematic core then gave
-I1 = 4.05 uA and I2 = 40.5 uA at tt, 27 C, I2 R2 of 300 to 337 mV and the gates' common mode at 407 mV
-(slow, -40 C), 622 mV (slow, 125 C), 1020 mV (fast), 698 mV (ff, 1.62 V, 125 C) and 581 mV (ss, 1.62 V,
-125 C, low passives), with 101 mV of tail headroom at slow, -40 C (signoff sim ratio, --samples 0,
-fast speed, schematic; first bias amplifier, next note). Over 40 seeds at slow, -40 C the headroom's
-sigma is 15 mV, mostly MRD's mismatch, and its worst seed 70 mV.
+k = 6 was taken (MRD 4/4 at half the tail's current). With the bias amplifier of the next note the
+ratio bench on the schematic core gives I1 = 4.05 uA and I2 = 40.5 uA at tt, 27 C, I2 R2 of 306 to
+317 mV, and the gates' common mode at 400 mV (slow, -40 C), 622 mV (slow, 125 C), 1060 mV (fast),
+725 mV (ff, 1.62 V, 125 C) and 586 mV (ss, 1.62 V, 125 C, low passives), with 101 mV of tail headroom at
+slow, -40 C (signoff sim ratio, --samples 0, fast speed, schematic). Over 40 seeds at slow, -40 C the
+headroom's sigma is 12 mV, mostly MRD's mismatch, and its worst seed 78 mV.
 
 ## Core current from vref: the first amplifier had no headroom and 49 deg
 
@@ -424,4 +424,6 @@ Fix: a regular-Vt pair at 0.28 uA (its source 0.58 V over gc or more, 0.2 V unde
 -40 C), 1/2 mirror loads, and MNb, MPd, MPb and MNe at 8/2. A hand AC run of the bias with the core's
 diode as its load, with the stability bench's injections, gave 75.1 deg at tt, 73.6 at ss, 1.62 V, -40 C,
 77.2 and 76.4 at ff, 125 C at 1.62 and 1.98 V and 77.4 at ss, 1.62 V, 125 C with low passives, crossover
-1.0 to 1.4 MHz (schematic).
+1.0 to 1.4 MHz (schematic). The stability bench then gave pm_bias 75.08 deg at tt and 76.48 deg at
+fast, fast speed, with the held operating point's gate within 0.01 mV of the transient's (signoff sim
+stability, schematic).
