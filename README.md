@@ -127,8 +127,8 @@ is schematic, nominal devices unless seeds are given, one bench at one corner at
 | Gates' common mode (gate_cm_mv) | 399.7 (slow, -40 C), 621.8 (slow, 125 C), 1059.9 (fast), 725.5 (ff, 1.62 V, 125 C), 585.8 (ss, 1.62 V, 125 C, low passives), 713.5 (tt) | the same runs; crossings from benches/crossings.toml |
 | Tail headroom over vdsat at slow, -40 C | 100.9 mV nominal, 77.6 mV at the worst of 40 seeds | `ratio --corner slow` |
 | Ratio, 3 sigma bounds of 40 seeds at slow | 9.889 to 10.115 (-40 C, fast), 9.895 to 10.110 (-40 C, low-power), 9.893 to 10.112 (125 C, fast), 9.896 to 10.109 (125 C, low-power) | `ratio --corner slow`, each point |
-| Residual | 0.153 C (tt), 0.161 C (fast) | `residual --at speed=1` |
-| pm_loop, pm_bias | 72.97 and 75.08 deg (tt), 67.40 and 76.48 deg (fast) | `stability --at speed=1` |
+| Residual | 0.153 C (tt), 0.149 C (slow), 0.161 C (fast), the same at both speeds to 0.001 C | `residual`, each corner and speed |
+| pm_loop, pm_bias | 72.97 and 75.08 deg (tt), 76.53 and 73.75 deg (slow), 67.40 and 76.48 deg (fast) | `stability --at speed=1` |
 | Startup | 14 us (tt, fast speed), 16.4 us (tt, low-power) | `startup` |
 
 ## Commands
