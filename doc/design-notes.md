@@ -427,3 +427,6 @@ diode as its load, with the stability bench's injections, gave 75.1 deg at tt, 7
 1.0 to 1.4 MHz (schematic). The stability bench then gave pm_bias 75.08 deg at tt and 76.48 deg at
 fast, fast speed, with the held operating point's gate within 0.01 mV of the transient's (signoff sim
 stability, schematic).
+A hand transient of the bias alone with the core's diode as its load, 10 us and 1 ms supply ramps, gave
+the same ibc after both ramps at tt, ss, 1.62 V, -40 C and ff, 125 C at 1.62 and 1.98 V (4.17 to 5.00 uA),
+within 1 % of it by 1.3 us after the 10 us ramp's end at worst (ss, -40 C), so no second state was met.
