@@ -129,7 +129,7 @@ is schematic, nominal devices unless seeds are given, one bench at one corner at
 | Ratio, 3 sigma bounds of 40 seeds at slow | 9.889 to 10.115 (-40 C, fast), 9.895 to 10.110 (-40 C, low-power), 9.893 to 10.112 (125 C, fast), 9.896 to 10.109 (125 C, low-power) | `ratio --corner slow`, each point |
 | Residual | 0.153 C (tt), 0.149 C (slow), 0.161 C (fast), the same at both speeds to 0.001 C | `residual`, each corner and speed |
 | pm_loop, pm_bias | 72.97 and 75.08 deg (tt), 76.53 and 73.75 deg (slow), 67.40 and 76.48 deg (fast) | `stability --at speed=1` |
-| Startup | 14 us (tt, fast speed), 16.4 us (tt, low-power) | `startup` |
+| Startup (worst case of the four) | 14 us (tt, fast speed), 16.4 us (tt, low-power), 20.7 us (slow, fast speed), 38.4 us (slow, low-power; 26 us with the last core) | `startup`, each corner and speed |
 
 ## Commands
 

@@ -28,4 +28,4 @@ has been run so far, and says so where nothing has.
 | V6 preamp gain at swing | the preamp's gain error at -40 and 125 C | Settle bench (signoff sim settle, schematic): -0.158 % at tt, -40 C and -0.187 % at tt, 125 C, fast speed; -0.303 % at slow, 125 C (was -0.84); -0.23 % at tt, 27 C, low-power (was -0.15); about -1 % at 1.62 V, 125 C at the crossings (doc/crossings.md). |
 | V7 documents | README and doc/ | One folder, doc/. Each figure in the README names its run. |
 | W1 core below the specification's currents | core bench (I1, I2 at tt); ratio row at slow; residual row | Schematic core, before the redraw (signoff sim, fast speed): I1 4.051 and I2 40.51 uA at tt, 27 C; ratio 3 sigma bounds 9.889 to 10.115 over the four slow points, 40 seeds each; residual 0.149 to 0.161 C at every corner and both speeds. The extracted core is not run yet. |
-| W5 loop leaves its range at ff, 1.62 V, 125 C | gate_cm_mv from the ratio and core benches; ratio row; pm_bias and op_mismatch_bias rows; startup row | Schematic core (signoff sim ratio --samples 0, fast speed): gates at 400 mV (slow, -40 C), 622 mV (slow, 125 C), 1060 mV (fast), 725 mV (ff, 1.62 V, 125 C) and 586 mV (ss, 1.62 V, 125 C, low passives); I2 R2 306 to 317 mV. pm_bias 75.08, 73.75 and 76.48 deg at tt, slow and fast, fast speed; pm_loop 72.97, 76.53 and 67.40 deg. Startup 14 us (tt, fast speed) and 16.4 us (tt, low-power). |
+| W5 loop leaves its range at ff, 1.62 V, 125 C | gate_cm_mv from the ratio and core benches; ratio row; pm_bias and op_mismatch_bias rows; startup row | Schematic core (signoff sim ratio --samples 0, fast speed): gates at 400 mV (slow, -40 C), 622 mV (slow, 125 C), 1060 mV (fast), 725 mV (ff, 1.62 V, 125 C) and 586 mV (ss, 1.62 V, 125 C, low passives); I2 R2 306 to 317 mV. pm_bias 75.08, 73.75 and 76.48 deg at tt, slow and fast, fast speed; pm_loop 72.97, 76.53 and 67.40 deg. Startup 14, 16.4, 20.7 and 38.4 us at tt and slow, fast speed and low-power. |
