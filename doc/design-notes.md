@@ -314,6 +314,45 @@ vbn, one output swept with the other at 0.8 V:
 The upper end at ss, 1.62 V, 125 C is still short of the preamp's 1.12 V swing there, because the top
 sources and the pmos cascodes share 0.5 V of headroom under that supply.
 
+## OTA output range at 1.62 V, 125 C with low passives
+
+The window above was taken at the slow corner at 125 C, whose resistors are high. With low resistors
+the constant-gm bias gives the preamp 15.5 uA of ib at ss and 15.1 uA at ff (1.62 V, 125 C), the 16x
+replica then sits deep in strong inversion (vdsat 0.67 V), and the top sources take 0.46 V of the 0.5 V
+that a 1.12 V output leaves them and the pmos cascodes. The same hand DC run gave 0.49 to 0.94 V at ss and
+0.45 to 0.94 V at ff, and the settle bench's preamp gain error was -0.948 % and -1.041 %.
+
+Tried first: wider top sources alone. They mirror the ib diode, so the current doubled. Scaling the
+whole pmos mirror lowered the top sources' vdsat but left their Vsd where the replica put it. A narrower
+density ratio alone (more replica width) gave the room, but dropped the top sources into their
+high-conductance region at quarter bias.
+
+Fix: the pmos mirror (ib diode, top sources and the two ib/2 legs) at half its density and l=4, the pmos
+cascodes four times as wide (240/1.5), and the replica 3.5/1.5, 17 times the cascodes' density. The
+cascodes stay near moderate inversion at 15 uA, so the replica's strong-inversion term shrinks, and the
+top sources get 0.29 V instead of 0.46 V. Currents and ports are unchanged.
+
+| Point (schematic) | Window, before | Window, after | Preamp gain error, before | After |
+|---|---|---|---|---|
+| ss, 1.62 V, 125 C, low passives, fast speed | 0.49 to 0.94 V | 0.48 to 1.15 V | -0.948 % | -0.261 % |
+| ff, 1.62 V, 125 C, low passives, fast speed | 0.45 to 0.94 V | 0.45 to 1.14 V | -1.041 % | -0.275 % |
+
+At the other points the change costs gain where the bias is low, because the top sources now keep less
+Vsd at quarter bias (signoff sim settle, schematic):
+
+| Point | Speed | Before | After |
+|---|---|---|---|
+| slow, 125 C | fast | -0.303 % | -0.225 % |
+| slow, 125 C | low-power | -0.213 % | -0.282 % |
+| slow, -40 C | low-power | -0.353 % | -0.380 % |
+| tt, 27 C | fast | -0.146 % | -0.208 % |
+| tt, 27 C | low-power | -0.231 % | -0.271 % |
+
+The stability bench at tt (both speeds), fast and slow (fast speed) still gives every phase margin at
+59 deg or more (pm_int2 59.4 deg at fast is the lowest) and every cm_mismatch at 3.1 mV or less.
+The lower end is now as tight as the upper one: at 0.48 V the sinks and nmos cascodes hold only 3 to 5
+Mohm at both points, so the last 0.02 % of gain error there is on the nmos side.
+
 ## Preamplifier gain error against temperature
 
 The settle bench's preamp gain error (the preamp's settled output against 8 dVbe), schematic:
