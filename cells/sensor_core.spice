@@ -19,19 +19,19 @@ XMT9 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 
 XMT10 tail ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * degeneration R1 = 10 Ru, tail to s1
-XR1_1 tail r1_1 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ Ru 19 kohm tt: 19 uA in the pnps' four units keeps their high-injection bow small
-XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XR1_10 r1_9 s1 vss sky130_fd_pr__res_high_po w=2.85 l=165
+XR1_1 tail r1_1 vss sky130_fd_pr__res_high_po w=5.73 l=165 $ Ru 9.4 kohm at tt: twice the width for matching, length not final (120 to 165)
+XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XR1_10 r1_9 s1 vss sky130_fd_pr__res_high_po w=5.73 l=165
 
 * degeneration R2 = Ru, tail to s2
-XR2 tail s2 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ I2 R2 near 350 mV at tt, 210 mV at ss, 1.62 V, -40 C
+XR2 tail s2 vss sky130_fd_pr__res_high_po w=5.73 l=165 $ unit as R1
 
 * pair M1 : M2 = 1 : 10 units, wells on the tail
 XM1 d1 g1 s1 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16 at 1.9 uA: gate near 0.45 V cold, lvt for headroom
@@ -46,17 +46,33 @@ XM2_8 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 p
 XM2_9 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2_10 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pnp pair, 4 units each, 2 x 4 common centroid (ABBA, BAAB) in a ring of dummies
-XQ1_1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+* pnp pair, 12 units each, 4 x 6 common centroid (ABBAAB, BAABBA, BAABBA, ABBAAB) in a ring of dummies
+XQ1_1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 12 units: 3.3 uA a unit at tt keeps the high-injection bow small
 XQ1_2 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_3 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_4 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_5 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_6 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_7 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_8 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_9 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_10 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_11 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ1_12 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_1 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_3 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_4 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_5 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_6 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_7 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_8 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_9 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_10 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_11 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_12 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* dummy ring, 4 x 6 array less the 8 active
+* dummy ring, 6 x 8 array less the 24 active
 XQD1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -73,30 +89,30 @@ XQD13 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD14 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD15 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD16 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD17 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD18 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD22 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD23 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD24 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * replica leg for the loop's common mode: vdd, tail drop, R1, M1 unit
 XMR0 nref ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail unit, 2.1 uA
 XMN0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2: vdsat near 0.1 V
 XMN1 gref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 2.1 uA, needs 0.15 V at gref
-XRT_1 vdd rt_1 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ 9 Ru: stands for the tail mirror's drop; 10 or more pulls the gates under 0.3 V at ss, 1.62 V, 125 C
-XRT_2 rt_1 rt_2 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_3 rt_2 rt_3 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_4 rt_3 rt_4 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_5 rt_4 rt_5 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_6 rt_5 rt_6 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_7 rt_6 rt_7 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_8 rt_7 rt_8 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRT_9 rt_8 rtail vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_1 rtail rr_1 vss sky130_fd_pr__res_high_po w=2.85 l=165 $ 10 Ru as R1
-XRR_2 rr_1 rr_2 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_3 rr_2 rr_3 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_4 rr_3 rr_4 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_5 rr_4 rr_5 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_6 rr_5 rr_6 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_7 rr_6 rr_7 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_8 rr_7 rr_8 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_9 rr_8 rr_9 vss sky130_fd_pr__res_high_po w=2.85 l=165
-XRR_10 rr_9 rsrc vss sky130_fd_pr__res_high_po w=2.85 l=165
+XMRT rtail rtail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ placeholder diode for the tail stand-in, sizes not final
+XRR_1 rtail rr_1 vss sky130_fd_pr__res_high_po w=5.73 l=165 $ 10 Ru as R1
+XRR_2 rr_1 rr_2 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_3 rr_2 rr_3 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_4 rr_3 rr_4 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_5 rr_4 rr_5 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_6 rr_5 rr_6 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_7 rr_6 rr_7 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_8 rr_7 rr_8 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_9 rr_8 rr_9 vss sky130_fd_pr__res_high_po w=5.73 l=165
+XRR_10 rr_9 rsrc vss sky130_fd_pr__res_high_po w=5.73 l=165
 XMR1 gref gref rsrc rtail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as M1
 
 .ends sensor_core
