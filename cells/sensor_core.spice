@@ -47,7 +47,7 @@ XM2_9 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 p
 XM2_10 d2 g2 s2 tail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pnp pair, 12 units each, 4 x 6 common centroid (ABBAAB, BAABBA, BAABBA, ABBAAB) in a ring of dummies
-XQ1_1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 12 units: 3.3 uA a unit at tt keeps the high-injection bow small
+XQ1_1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 12 units hold I2 at or under 3.3 uA a unit, so the high-injection bow stays small
 XQ1_2 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_3 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ1_4 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
