@@ -1,4 +1,4 @@
-* constant-gm bias and common-mode divider
+* bias: constant-gm OTA currents, core current from vref, common-mode divider
 .subckt bias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm
 
 * beta multiplier: gm of the unit device set by Rs, K = 4
@@ -16,8 +16,34 @@ XMs1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd
 XMs2 kick na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers Ms1 once na is up
 XMs3 nb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injects until the loop runs
 
-* core current: half a unit of Mn1, speed-independent
-XMc ibc na vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit: the pnps' high-injection bow stays under 0.5 C of residual
+* core current: v3 = vref / 3 held across nine units of the core's Ru, so ibc Ru = vref / 27
+* A constant-gm current's I R spreads with mobility and temperature; this one's holds at every corner.
+XMAt vt nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of Mp1, 0.28 uA: low gm for the 2 pF pole
+XMA1 da v3 vt vt sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular Vt lifts vt 0.5 V over gc, 0.2 V under vdd at ss, -40 C
+XMA2 gc xs vt vt sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gates keep the mirror pole near 20 MHz
+XMA4 gc da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNb dp gc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 4 keeps gc under 0.7 V at ss, -40 C
+XMPd dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gates: the dp pole stays above 40 MHz
+XMPb xt dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRbt xt xs vss sky130_fd_pr__res_high_po w=5.73 l=134.5 $ carries the stability bench's series injection; the sense is below it
+XRb1 xs xb1 vss sky130_fd_pr__res_high_po w=5.73 l=134.5 $ unit as the core's Ru
+XRb2 xb1 xb2 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb3 xb2 xb3 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb4 xb3 xb4 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb5 xb4 xb5 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb6 xb5 xb6 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb7 xb6 xb7 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb8 xb7 xb8 vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XRb9 xb8 vss vss sky130_fd_pr__res_high_po w=5.73 l=134.5
+XCc gc vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: 1.2 MHz crossover, under the pole of Rb and its own capacitance
+
+* ibc: a copy of MNb, speed-independent
+XMNe ibc gc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as MNb, both drains near 1 V
+
+* start-up of the core current: while kick is high, lift gc
+* At zero current xs sits under v3, so the amplifier drives gc up too; kick covers the time before nb is up.
+XMs4 vdd kick gc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once kick falls
 
 * OTA currents: a quarter always on, three quarters switched by spd
 XM0a ib0 na vss vss sky130_fd_pr__nfet_01v8 w=1.035 l=4 nf=1 ad=0.3 as=0.3 pd=2.62 ps=2.62 $ 2.25 uA
