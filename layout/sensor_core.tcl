@@ -59,25 +59,24 @@ proc name_net {name layer x1 y1 x2 y2} {
 # Every device size is set here once, as in cells/sensor_core.spice: a resize is an edit of these
 # numbers and a DRC and LVS rerun. Ru's width picks the kit's fixed-width generator.
 set res_width 5.73
-set res_length 165
-set tail_w 32
+set res_length 134.5
+set tail_w 48
 set tail_l 4
-set pair_w 8
+set pair_w 16
 set pair_l 0.5
-set sink_w 4
+set sink_w 8
 set sink_l 2
 
-# The replica's tail stand-in is one or two pfet_01v8_lvt units of up to w 16, l 4 each. Their slot
-# is kept at that size; until their sizes are fixed a single diode from vdd to rtail is drawn in it.
-set slot_units 2
-set slot_w 16
-set slot_l 4
-set stand_in_w 4
-set stand_in_l 1
+# The replica's tail stand-in: two tail units from ibc (MRS1, MRS2, in the mirror's row), a tail unit as
+# a follower (MRF, in MR1's well on rtail), its gate's diode (MRD, in a vdd well of its own) and the
+# diode's sink (MN2, beside MN0 and MN1). MRS1, MRS2 and MRF take the tail's sizes.
+set diode_w 4
+set diode_l 4
+set sink2_w 4
 
 # refuse sizes that the tracks below do not fit
 foreach {name value low high} [list pair_w $pair_w 4.6 40 tail_w $tail_w 4.5 100 sink_w $sink_w 3 20 \
-        stand_in_w $stand_in_w 1.5 $slot_w stand_in_l $stand_in_l 0.35 $slot_l \
+        diode_w $diode_w 1.5 20 diode_l $diode_l 0.35 8 sink2_w $sink2_w 3 $sink_w \
         tail_l $tail_l 0.35 20 pair_l $pair_l 0.35 8 sink_l $sink_l 0.15 8] {
     if {$value < $low || $value > $high} {
         error "sensor_core: $name = $value is outside the drawn range $low to $high"
@@ -253,11 +252,13 @@ hwire metal2 [dict get $track g1] $m1_x $pin_x
 hwire metal2 [dict get $track tail] [pair_x 0] $pair_last
 
 # ---- tail mirror ----------------------------------------------------------------------------------
-# MT1..MT5, MT0, MT6..MT10 and MR0 in one vdd well, the diode MT0 at the centre of the ten outputs.
+# MT1..MT5, MT0, MT6..MT10, MR0, MRS1 and MRS2 in one vdd well, the diode MT0 at the centre of the ten
+# outputs. The replica's three units from ibc sit at the row's end nearest the replica leg: they take
+# the tail's sizes and its well, so they copy its density and its Vsd.
 
 puts "sensor_core: tail mirror"
 set mirror_y0 [expr {$pair_y0 + $pair_w + 6.0}]
-set mirror_names {XMT1 XMT2 XMT3 XMT4 XMT5 XMT0 XMT6 XMT7 XMT8 XMT9 XMT10 XMR0}
+set mirror_names {XMT1 XMT2 XMT3 XMT4 XMT5 XMT0 XMT6 XMT7 XMT8 XMT9 XMT10 XMR0 XMRS1 XMRS2}
 set mirror_units [llength $mirror_names]
 set mirror_end [expr {$mirror_pitch * $mirror_units - 0.14}]
 proc mirror_x {index} { return [expr {$::mirror_half + $::mirror_pitch * $index}] }
@@ -282,7 +283,7 @@ for {set index 0} {$index < $mirror_units} {incr index} {
     rect metal1 [expr {$x - $half}] [expr {$mirror_y0 + $mirror_gate}] [expr {$x + $half}] [expr {$ibc_y + 0.16}]
     via1 $x $ibc_y
 }
-hwire metal2 $ibc_y [mirror_x 0] [mirror_x 11]
+hwire metal2 $ibc_y [mirror_x 0] [mirror_x [expr {$mirror_units - 1}]]
 
 # join ten drains on the tail track, long enough to meet the riser over R2
 set tail_y [expr {$mirror_y0 + 2.0}]
@@ -298,62 +299,107 @@ via1 $x [expr {$mirror_y0 + $tail_w - 0.5}]
 vwire metal2 $x [expr {$mirror_y0 + $tail_w - 0.5}] $ibc_y
 
 # ---- replica leg ----------------------------------------------------------------------------------
-# The tail stand-in's slot, MR1 in its own well on rtail, then MN0 and MN1 in one substrate ring, all
-# over RR's units.
+# Over RR's units, from the left: MRD in its own vdd well, MRF and MR1 in one well on rtail (their rings
+# apart, their wells merged), then MN0 and MN1 in one substrate ring and MN2 beside them. rtail comes down from RR's first top pad between MRD and MRF.
 
 puts "sensor_core: replica leg"
 set replica_y0 $pair_y0
-set slot_pitch [mos_pitch $slot_l]
-set slot_x0 [expr {[res_x 11] + 1.5}]
-set slot_end [expr {$slot_x0 + $slot_units * $slot_pitch + 0.53}]
-set mr1_x0 [expr {$slot_end + 1.6}]
+# Units of unequal height do not share a ring (their contacts would fall out of step): a gap instead.
+set ring_gap 1.0
+set diode_pitch [mos_pitch $diode_l]
+set mrf_x0 [expr {[res_x 13] - 1.4}]
+set mrd_x0 [expr {$mrf_x0 - 2.13 - $diode_pitch}]
+set mr1_x0 [expr {$mrf_x0 + $mirror_pitch + $ring_gap}]
 set replica_x [expr {$mr1_x0 + $pair_half}]
 set mn0_x0 [expr {$mr1_x0 + $pair_pitch + 2.57}]
 set mn1_x0 [expr {$mn0_x0 + $sink_pitch}]
+set mn2_x0 [expr {$mn1_x0 + $sink_pitch + $ring_gap}]
 set mn0_x [expr {$mn0_x0 + $sink_half}]
 set mn1_x [expr {$mn1_x0 + $sink_half}]
+set mn2_x [expr {$mn2_x0 + $sink_half}]
+set replica_end [expr {$mn2_x0 + $sink_pitch}]
+device XMRD sky130_fd_pr__pfet_01v8_lvt $mrd_x0 $replica_y0 w $diode_w l $diode_l nf 1 botc 0 viagb 100
+device XMRF sky130_fd_pr__pfet_01v8_lvt $mrf_x0 $replica_y0 w $tail_w l $tail_l nf 1 botc 0 viagb 100
 device XMR1 sky130_fd_pr__pfet_01v8_lvt $mr1_x0 $replica_y0 w $pair_w l $pair_l nf 1 botc 0 viagb 100
+# one rtail well under MRF and MR1: fill the gap between the generators' wells
+rect nwell [expr {$mr1_x0 - $ring_gap - 0.3}] [expr {$replica_y0 - 0.265}] [expr {$mr1_x0 + 0.3}] [expr {$replica_y0 + $pair_w + 1.575}]
 device XMN0 sky130_fd_pr__nfet_01v8 $mn0_x0 $replica_y0 w $sink_w l $sink_l nf 1 botc 0 viagb 100
 device XMN1 sky130_fd_pr__nfet_01v8 $mn1_x0 $replica_y0 w $sink_w l $sink_l nf 1 botc 0 viagb 100
-device XMRT sky130_fd_pr__pfet_01v8_lvt $slot_x0 $replica_y0 w $stand_in_w l $stand_in_l nf 1 botc 0 viagb 100
-if {[res_x 13] - $pad_half > $mr1_x0 - 0.6 || [res_x 13] + $pad_half < $mr1_x0 - 0.6} {
+device XMN2 sky130_fd_pr__nfet_01v8 $mn2_x0 $replica_y0 w $sink2_w l $sink_l nf 1 botc 0 viagb 100
+
+# connect rtail: RR's first top pad to the well rail under MRF and MR1, MRF's source onto that rail,
+# and the drains of MRS1 and MRS2 across to MRF's source stripe on the rtail track
+set rtail_x [expr {$mrf_x0 - 0.6}]
+if {[res_x 13] - $pad_half > $rtail_x - 0.16 || [res_x 13] + $pad_half < $rtail_x + 0.16} {
     error "sensor_core: rtail's riser misses RR's first pad"
 }
-
-# connect rtail: RR's first top pad to MR1's well rail
-set rtail_x [expr {$mr1_x0 - 0.6}]
+set mrf_x [expr {$mrf_x0 + $mirror_half}]
+set mrf_source [expr {$mrf_x - $mirror_stripe}]
+set mrf_drain [expr {$mrf_x + $mirror_stripe}]
 hwire metal1 $replica_y0 [expr {$rtail_x - 0.16}] [expr {$mr1_x0 + $pair_pitch - 0.14}] 0.23
 via1 $rtail_x $pad_top
 via1 $rtail_x $replica_y0
+vwire metal2 $rtail_x $pad_top $replica_y0
+vwire metal1 $mrf_source $replica_y0 [expr {$replica_y0 + 0.9}] 0.23
+set rtail_y [expr {$mirror_y0 + 6.0}]
+foreach index [list [expr {$mirror_units - 2}] [expr {$mirror_units - 1}]] {
+    via1 [expr {[mirror_x $index] + $mirror_stripe}] $rtail_y
+}
+via1 $mrf_source $rtail_y
+hwire metal2 $rtail_y [expr {[mirror_x [expr {$mirror_units - 2}]] + $mirror_stripe}] $mrf_source
 
-# connect the stand-in: source and well on vdd, gate and drain on rtail
-set stand_in_x [expr {$slot_x0 + [mos_pitch $stand_in_l] / 2.0}]
-set stand_in_stripe [mos_stripe $stand_in_l]
-set stand_in_drain [expr {$stand_in_x + $stand_in_stripe}]
-set stand_in_source [expr {$stand_in_x - $stand_in_stripe}]
-set drain_y [expr {$replica_y0 + $foot + $stand_in_w - 0.4}]
-set gate_y [expr {$replica_y0 + $stand_in_w + 1.6}]
-set half [expr {min(0.23, [gate_half $stand_in_l])}]
-vwire metal1 $stand_in_source $replica_y0 [expr {$replica_y0 + 0.9}] 0.23
-rect metal1 [expr {$stand_in_x - $half}] [expr {$replica_y0 + $stand_in_w + 0.68}] [expr {$stand_in_x + $half}] [expr {$gate_y + 0.16}]
-via1 $stand_in_x $gate_y
-via1 $stand_in_drain $drain_y
-vwire metal2 $stand_in_drain $drain_y $gate_y
-hwire metal2 $gate_y $stand_in_x $stand_in_drain
-hwire metal2 $drain_y $stand_in_drain $rtail_x
-vwire metal2 $rtail_x $pad_top $drain_y
+# connect MRF's drain to vss: down across its well rail to the substrate rail over the resistors
+set mrf_drain_y [expr {$replica_y0 + $foot + 0.5}]
+via1 $mrf_drain $mrf_drain_y
+via1 $mrf_drain $rail_top
+vwire metal2 $mrf_drain $rail_top $mrf_drain_y
 
-# connect rsrc: RR's last top pad to MR1's source
+# connect MRD: source and well on vdd, gate and drain on vbt
+set mrd_x [expr {$mrd_x0 + $diode_pitch / 2.0}]
+set mrd_stripe [mos_stripe $diode_l]
+set mrd_drain [expr {$mrd_x + $mrd_stripe}]
+set mrd_source [expr {$mrd_x - $mrd_stripe}]
+set mrd_drain_y [expr {$replica_y0 + $foot + $diode_w - 0.4}]
+set mrd_gate_y [expr {$replica_y0 + $diode_w + 1.6}]
+set half [expr {min(0.23, [gate_half $diode_l])}]
+vwire metal1 $mrd_source $replica_y0 [expr {$replica_y0 + 0.9}] 0.23
+rect metal1 [expr {$mrd_x - $half}] [expr {$replica_y0 + $diode_w + 0.68}] [expr {$mrd_x + $half}] [expr {$mrd_gate_y + 0.16}]
+via1 $mrd_x $mrd_gate_y
+via1 $mrd_drain $mrd_drain_y
+vwire metal2 $mrd_drain $mrd_drain_y $mrd_gate_y
+
+# connect vbt: MRD's gate and drain, MRF's gate (at its top) and MN2's drain, on a metal3 riser in the
+# gap between MRD's and MRF's wells and a metal3 track over the sinks
+set vbt_x [expr {($mrd_x0 + $diode_pitch + $mrf_x0) / 2.0}]
+set vbt_y [expr {$replica_y0 + $sink_w + 4.0}]
+set mrf_gate_y [expr {$replica_y0 + $tail_w + 2.3}]
+set half [gate_half $tail_l]
+rect metal1 [expr {$mrf_x - $half}] [expr {$replica_y0 + $mirror_gate}] [expr {$mrf_x + $half}] [expr {$mrf_gate_y + 0.16}]
+via1 $mrf_x $mrf_gate_y
+hwire metal2 $mrf_gate_y $vbt_x $mrf_x
+hwire metal2 $mrd_gate_y $mrd_x $vbt_x
+via2 $vbt_x $mrd_gate_y
+via2 $vbt_x $mrf_gate_y
+vwire metal3 $vbt_x $mrd_gate_y $mrf_gate_y
+set mn2_drain [expr {$mn2_x + $sink_stripe}]
+set mn2_drain_y [expr {$replica_y0 + $foot + $sink2_w / 2.0}]
+via13 $mn2_drain $mn2_drain_y
+vwire metal3 $mn2_drain $mn2_drain_y $vbt_y
+hwire metal3 $vbt_y $vbt_x $mn2_drain
+
+# connect rsrc: RR's last top pad to MR1's source, the riser left of the pad's centre, clear of the
+# pnp array's vss drop
 set rsrc_y [expr {$replica_y0 + $foot + 0.725}]
-via1 [res_x 22] $pad_top
-vwire metal2 [res_x 22] $pad_top $rsrc_y
+set rsrc_x [expr {[res_x 22] - 2.0}]
+via1 $rsrc_x $pad_top
+vwire metal2 $rsrc_x $pad_top $rsrc_y
 via1 [expr {$replica_x - $pair_stripe}] $rsrc_y
-hwire metal2 $rsrc_y [expr {$replica_x - $pair_stripe}] [res_x 22]
+hwire metal2 $rsrc_y [expr {$replica_x - $pair_stripe}] $rsrc_x
 
 # join the nfet rail, tie it to the substrate rail below and drop the sources onto it
-hwire metal1 $replica_y0 [expr {$mn0_x0 + 0.14}] [expr {$mn1_x0 + $sink_pitch - 0.14}] 0.23
+hwire metal1 $replica_y0 [expr {$mn0_x0 + 0.14}] [expr {$replica_end - 0.14}] 0.23
 rect metal1 [expr {$mn0_x0 + 0.1}] [expr {$rail_top + 0.01}] [expr {$mn0_x0 + 0.4}] $replica_y0
-foreach x [list $mn0_x $mn1_x] {
+foreach x [list $mn0_x $mn1_x $mn2_x] {
     vwire metal1 [expr {$x - $sink_stripe}] $replica_y0 [expr {$replica_y0 + 0.9}] 0.23
 }
 
@@ -367,12 +413,15 @@ foreach x [list $mn0_x $mn1_x] {
     rect metal1 [expr {$x - $half}] [expr {$replica_y0 + $sink_gate}] [expr {$x + $half}] [expr {$nref_low + 0.16}]
     via1 $x $nref_low
 }
+rect metal1 [expr {$mn2_x - $half}] [expr {$replica_y0 + $sink2_w + 0.635}] [expr {$mn2_x + $half}] [expr {$nref_low + 0.16}]
+via1 $mn2_x $nref_low
 via1 [expr {$mn0_x + $sink_stripe}] $mn0_drain_y
 vwire metal2 [expr {$mn0_x + $sink_stripe}] $mn0_drain_y $nref_low
-hwire metal2 $nref_low $nref_x $mn1_x
+hwire metal2 $nref_low $nref_x $mn2_x
 vwire metal2 $nref_x $nref_low $nref_y
-via1 [expr {[mirror_x 11] + $mirror_stripe}] $nref_y
-hwire metal2 $nref_y [expr {[mirror_x 11] + $mirror_stripe}] $nref_x
+set mr0_index [lsearch $mirror_names XMR0]
+via1 [expr {[mirror_x $mr0_index] + $mirror_stripe}] $nref_y
+hwire metal2 $nref_y [expr {[mirror_x $mr0_index] + $mirror_stripe}] $nref_x
 
 # connect gref: MN1's drain, MR1's drain and gate
 set gref_x [expr {$replica_x + $pair_stripe}]
@@ -396,7 +445,7 @@ puts "sensor_core: pnp array"
 set pnp_columns 8
 set pnp_rows 6
 set pnp_pitch 6.44
-set pnp_x0 [expr {$mirror_end + 3.14}]
+set pnp_x0 [expr {max($mirror_end, $mrf_x0 + $mirror_pitch - 0.14) + 3.14}]
 set pnp_y0 [expr {$mirror_y0 + 8.0}]
 set pnp_width [expr {($pnp_columns - 1) * $pnp_pitch + 6.7}]
 set pnp_height [expr {($pnp_rows - 1) * $pnp_pitch + 6.7}]
@@ -424,10 +473,16 @@ foreach x [list $strap_left $strap_right] {
     rect metal1 [expr {$x - 0.25}] [expr {$pnp_y0 + 0.2}] [expr {$x + 0.25}] $strap_top
 }
 
-# take the collectors down to the resistor row's upper rail, right of the replica leg
+# take the collectors down to the resistor row's upper rail, right of the array, clear of rsrc's riser
 set e1_x [expr {$pnp_x0 - 1.5}]
 set e2_x [expr {$pnp_x0 + $pnp_width + 1.5}]
 set drop_x [expr {$e2_x + 1.5}]
+if {abs($drop_x - $rsrc_x) < 1.0} {
+    error "sensor_core: the pnp array's vss drop meets rsrc's riser"
+}
+if {$drop_x > $res_end - 0.2} {
+    hwire metal1 $rail_top $res_end $drop_x 0.23
+}
 via1 $strap_right [expr {$pnp_y0 + 0.5}]
 hwire metal2 [expr {$pnp_y0 + 0.5}] $strap_right $drop_x
 via2 $drop_x [expr {$pnp_y0 + 0.5}]
@@ -497,12 +552,12 @@ via13 [res_x 11] $pad_top
 via2 [res_x 11] [dict get $track s1]
 vwire metal3 [res_x 11] $pad_top [dict get $track s1]
 
-# connect vdd: the mirror rail across to the stand-in's well rail, above the pair's tracks
-set vdd_x [mirror_x 11]
+# connect vdd: the mirror rail across to MRD's well rail, above the pair's tracks
+set vdd_x [mirror_x [expr {$mirror_units - 1}]]
 via13 $vdd_x $mirror_y0
-via13 $stand_in_source $replica_y0
-hwire metal3 $mirror_y0 $vdd_x $stand_in_source
-vwire metal3 $stand_in_source $replica_y0 $mirror_y0
+via13 $mrd_source $replica_y0
+hwire metal3 $mirror_y0 $vdd_x $mrd_source
+vwire metal3 $mrd_source $replica_y0 $mirror_y0
 
 # ---- ports and probes -----------------------------------------------------------------------------
 
@@ -525,8 +580,9 @@ set gref_mid [expr {($gref_y + $g2_y) / 2.0}]
 pin gref metal2 12 [expr {$gref_x - 0.15}] [expr {$gref_mid - 0.75}] [expr {$gref_x + 0.15}] [expr {$gref_mid + 0.75}]
 name_net tail metal2 [expr {[res_x 2] - 0.5}] [expr {$pad_top - 0.1}] [expr {[res_x 2] + 0.5}] [expr {$pad_top + 0.1}]
 name_net nref metal2 [expr {$mirror_end + 1.0}] [expr {$nref_y - 0.1}] [expr {$mirror_end + 2.0}] [expr {$nref_y + 0.1}]
+name_net vbt metal3 [expr {$vbt_x - 0.1}] [expr {$vbt_y + 2.0}] [expr {$vbt_x + 0.1}] [expr {$vbt_y + 3.0}]
 name_net rtail metal2 [expr {$rtail_x - 0.1}] [expr {$pad_top + 1.4}] [expr {$rtail_x + 0.1}] [expr {$pad_top + 2.9}]
-name_net rsrc metal2 [expr {$drop_x + 2.0}] [expr {$rsrc_y - 0.1}] [expr {$drop_x + 3.0}] [expr {$rsrc_y + 0.1}]
+name_net rsrc metal2 [expr {$rsrc_x - 3.0}] [expr {$rsrc_y - 0.1}] [expr {$rsrc_x - 2.0}] [expr {$rsrc_y + 0.1}]
 
 # report the core's size
 select top cell
