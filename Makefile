@@ -52,7 +52,8 @@ test: pytest signoff
 CROSSINGS := fast_low_supply slow_passives_low fast_passives_high
 CROSSING_BENCHES := ratio settle stability startup
 
-# The whole chain also runs at both 1.62 V, 125 C crossings, each speed: four runs of some 20 minutes.
+# The whole chain also runs at both 1.62 V, 125 C crossings, each speed: four runs of some 20 minutes,
+# started with the benches.
 CROSSING_CHAINS := fast_low_supply:125 slow_passives_low:125
 
 crossings: $(PY) layout
@@ -61,7 +62,7 @@ crossings: $(PY) layout
 	  ( signoff sim benches/crossings.toml $$bench --corner $$corner --at speed=1 --samples 0 \
 	      --out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.txt 2>&1; \
 	    echo "$$? $$corner $$bench" >> build/crossings/status ) & \
-	done; done; wait
+	done; done; \
 	for point in $(CROSSING_CHAINS); do corner=$${point%%:*}; temp=$${point##*:}; for speed in 0 1; do \
 	  ( signoff sim benches/crossings.toml chain --corner $$corner --at speed=$$speed --at temp=$$temp --samples 0 \
 	      --out build/crossings/$$corner/chain_$$speed > build/crossings/$$corner.chain_$$speed.txt 2>&1; \

@@ -8,7 +8,7 @@ with simulations of its own (V1 to V7): the chain at tt, 27 C at both speeds, th
 single-block decks at slow and fast. Each case below held. The table gives its severity, the fix that
 went into the design (or that it still needs), and the test or run that covers it. Whether each test has
 been built and what it has shown is kept in doc/review.md. The corners landing was reviewed once more
-(W1 to W6, and P1 to P3 on its repairs); the sensor core's cases W1 and W5 are in the table so far.
+(W1 to W6, and P1 to P3 on its repairs).
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +175,44 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
        units in the bias block (its own loop, start-up and 2 pF compensation), so I1 R1 holds near 300 mV.
      - gate_cm_mv from the ratio and core benches at slow -40 and 125 C, fast and both 1.62 V, 125 C
        crossings; the ratio row; pm_bias and op_mismatch_bias rows from the stability bench; startup row.
+   * - W2, P2
+     - At 1.62 V and 125 C the preamp's OTA kept its output resistance only from 0.42 to 1.04 V, short of
+       its 0.32 V a side around 0.8 V, so its gain error was about -1 % and the chain at ss, 1.62 V,
+       125 C with low passives read 0.726 %FS. A lower output common mode cannot mend it, because the
+       offset-storing phase ties the inputs (0.75 V or more) to the outputs.
+     - serious
+     - The OTA's pmos mirror runs at half its density at l = 4 and its pmos cascodes are four times as
+       wide, with their replica at 17 times the cascodes' density, in every use of the cell. The window
+       at 1.62 V, 125 C, low passives widened from 0.49 to 0.94 V to 0.48 to 1.15 V (ss) and from 0.45 to
+       0.94 V to 0.45 to 1.14 V (ff). The gain error there is -0.26 and -0.28 %, still short of 0.25 %,
+       and the low-power gain error grew to -0.27 % (tt) and -0.38 % (slow, -40 C).
+     - the settle bench's preamp gain error at both 1.62 V, 125 C crossings, at slow 125 C and at slow,
+       -40 C, low-power; the chain at both crossings, both speeds (make crossings); stability rows.
+   * - W3
+     - The reset synchroniser's kit flops had no asynchronous reset, so rstb rose at 5.4 us during the
+       supply ramp with rst_n low (tt, -40 C, fast speed, and ff, 1.62 V, -40 C, low-power).
+     - serious
+     - The synchroniser's two flops clear asynchronously on rst_n (D of the first tied high), so rstb is
+       low whenever rst_n is; its release stays synchronous.
+     - startup bench: rstb_in_reset_mv in every case with a reset, project row rstb_in_reset; function_tt
+       and chain_corners at every point (single release).
+   * - W4
+     - At slow, fast speed three kit flops holding D = 1 fell in one 1.47 ns solver step away from any
+       clock edge, and the chain restarted at 104.5, 175.5 and 255.5 us (and at ff, 1.62 V, 125 C). The
+       kit flops carry no junction areas, so their nodes' charge is under ngspice's charge tolerance.
+     - serious
+     - The clock generator's seven flops are its own static master-slave flop, every device with its
+       junction areas (3 to 4 fF a storage node). chgtol = 1e-16 also removes the restart, at 2.2 times
+       the CPU, and was not taken.
+     - chain_corners at slow, fast speed on the CI deck and on the same deck with its stop moved by 3 ns;
+       every chain point in CI; chain_timepoints.
+   * - W6
+     - Ten chain runs took most of CI's 1721 s, and the model's chain runs are still to come; the 45
+       minutes of CI have to hold them.
+     - moderate
+     - The chain's reset is released at 40 us, once the bias and sensor are up, instead of at 100 us.
+       The README prints each bench's CPU.
+     - .ci/run's printed wall time; the README's bench table.
 
 Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
 ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a

@@ -35,19 +35,22 @@ always restarts it on the same clock edge as the analog blocks.
 ## Layout
 
 The sensor core is drawn (layout/sensor_core.tcl): Magic Tcl that places the kit's own device generators
-and joins them with straight routes, 131.8 by 221.7 um. One row of 33 res_high_po units holds R1 and R2
-interleaved (R2 at the centre of R1's ten units), the replica's RT and RR, a dummy at each end and one
-between the degeneration pair and the replica's units. Above it, M1 sits at the centroid of M2's ten units with a dummy at each end, the tail
-mirror beside them with MT0 at the centre of its ten outputs, and the pnp pair is drawn as ABBA / BAAB in
-the middle rows of a 6 by 4 array whose outer units are dummies. `make layout` writes
-build/layout/sensor_core.gds (not committed) and doc/sensor_core.png from it.
+and joins them with straight routes, 165.2 by 215.3 um. Every device size is one variable at the top of
+the script. One row of 24 res_high_po units holds R1 and R2 interleaved (R2 at the centre of R1's ten
+units), the replica's RR, a dummy at each end and one between the degeneration pair and the replica's
+units. Above it, M1 sits at the centroid of M2's ten units, the tail mirror beside them with MT0 at the
+centre of its ten outputs and the replica's MR0, MRS1 and MRS2 at its end, and the replica's follower
+MRF shares MR1's well. The pnp pair is a 6 by 8 array whose outer ring is dummies, with the 4 by 6
+interior drawn as ABBAAB / BAABBA / BAABBA / ABBAAB, so that both legs share the array's centre and
+every row and column is balanced. `make layout` writes build/layout/sensor_core.gds (not committed) and
+doc/sensor_core.png from it.
 
 ![sensor core layout](doc/sensor_core.png)
 
 signoff/sensor_core.toml signs the drawn core off alone: Magic DRC, netgen LVS against
 cells/sensor_core.spice, capacitance extraction, and one row on the extracted netlist (the loop-forced
-ratio at a held operating point, both speeds, every corner). signoff/sonde.toml simulates that extraction
-in every bench, so the ratio and residual rows are judged on the drawn core.
+ratio at a held operating point, both speeds, every corner, and I2 at tt within 10 % of 40 uA).
+signoff/sonde.toml simulates that extraction in every bench, so the ratio and residual rows are judged on the drawn core.
 
 ## Results
 

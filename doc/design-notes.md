@@ -520,3 +520,19 @@ stability, schematic).
 A hand transient of the bias alone with the core's diode as its load, 10 us and 1 ms supply ramps, gave
 the same ibc after both ramps at tt, ss, 1.62 V, -40 C and ff, 125 C at 1.62 and 1.98 V (4.17 to 5.00 uA),
 within 1 % of it by 1.3 us after the 10 us ramp's end at worst (ss, -40 C), so no second state was met.
+
+## Drawn core: a wider Ru left I2 R2 under its floor
+
+The first redraw for 12 pnp units a side took Ru at w 5.73 and l 165 with the old tail and bias, which
+halved Ru to 9.4 kohm. I2 R2 fell to 178 mV at tt and 112 mV at slow, -40 C, against the 200 mV floor,
+the loop's gates sat at 135 mV at slow and the extracted ratio there read 9.957 (signoff run
+signoff/sensor_core.toml, extracted). Fix: the core current now comes from vref across Ru units, with
+Ru at l 134.5, so that I2 R2 is 306 to 316 mV at every corner (section above).
+
+## Drawn core: units of unequal height on one guard ring
+
+Abutting the 48 um tall follower XMRF against the 16 um replica unit XMR1, and XMN2 against XMN1, gave
+61 licon.2 errors: each generator puts its own row of contacts on the shared ring edge, at its own pitch,
+and the two rows clashed. Units of unequal height now keep a 1.0 um gap between their rings. The gap then
+left XMRF's and XMR1's wells 0.47 um apart (nwell.2a, hvi.5), under the 1.27 um rule, so nwell is painted
+across it and both sit in one well on rtail, where both bodies are tied.
