@@ -5,8 +5,9 @@ sonde-delta whole chain on transistors
 .include $ROOT/cells/modulator.spice
 .include $ROOT/cells/sonde.spice
 
-* clock period and run length: reset released at 40 us, once the bias and sensor are up (the startup
-* bench's worst is 26 us after a 10 us ramp), then 4 restart cycles, 32 settling and 256 weighted
+* clock period and run length: reset released at 40 us, then 4 restart cycles, 32 settling and 256 weighted
+* At fast speed the bias and sensor are up by then (the startup bench's worst is 21 us after the 10 us
+* ramp); at low-power they take up to 50 us, well inside the 144 us before the window opens.
 .param period = {1u + 3u * (1 - speed)}
 .param treset = 40u
 .csparam tstop = {treset + 300 * period}

@@ -7,7 +7,8 @@ its ranges allow. Each block's shortest bench was run once at each, at fast spee
     make crossings
 
 It runs the ratio (sensor core, loop amplifier, bias), settle (preamplifier and first integrator),
-stability (every OTA in its loop) and startup (bias, sensor and clocks) benches through
+stability (every OTA in its loop) and startup (bias, sensor and clocks) benches, and the whole chain at
+both 1.62 V, 125 C points at both speeds, through
 benches/crossings.toml, which adds these corners to the project's configuration. Slow and cold is the
 slow corner itself, which CI runs. The comparator has no bench shorter than the whole chain, so it was
 not run at the crossings.
@@ -20,34 +21,48 @@ not run at the crossings.
 
 ## Results
 
-From one run of `make crossings` on commit 41d1761 (sensor core extracted from its layout, every other
-block schematic). The settle bench runs at 125 C at every corner, as its row asks.
+From one run of `make crossings` on the tree of commit 6e241ee less its last change to the startup
+bench (the drawn core extracted from its layout, every other block schematic). The startup bench's
+rstb_in_reset_mv was taken afterwards on 6e241ee by `signoff sim benches/crossings.toml startup --corner
+fast_low_supply --at speed=1 --samples 0` (0.0099 mV); the other two crossings' figures for it come from
+the first run, which judged rstb from the start of the ramp. The settle bench runs at 125 C at every
+corner, as its row asks.
 
 | Figure (limit) | fast_low_supply | slow_passives_low | fast_passives_high |
 |---|---|---|---|
-| ratio (9.8 to 10.2) | 9.843 | 10.000 | 10.000 |
-| loop offset (mV) | -9.12 | 0.00 | 0.00 |
-| sensor gate common mode (mV) | 176 | 343 | 683 |
-| I2 R2, drop_mv | 572 | 270 | 464 |
-| tail headroom (mV) | 285 | 209 | 440 |
+| ratio (9.8 to 10.2) | 10.000 | 10.000 | 10.000 |
+| I1, I2 (uA) | 4.55, 45.5 | 4.81, 48.1 | 3.41, 34.1 |
+| sensor gate common mode (mV) | 729 (176 on the last core) | 376 | 1099 |
+| I2 R2, drop_mv | 317 | 306 | 318 |
+| tail headroom over vdsat (mV) | 177 | 98 | 222 |
 | int1 settling error, % (0.05) | 1.5e-5 | 6.4e-5 | 6.3e-5 |
-| preamp settling error, % | 0.00019 | 0.00022 | 0.013 |
-| preamp gain error, % | -1.04 | -0.95 | -0.17 |
-| pm_loop, deg (55) | 97.2 | 63.1 | 68.1 |
-| pm_preamp, pm_int1, pm_int2, deg (55) | 82.7, 75.0, 68.8 | 78.8, 82.0, 72.2 | 90.0, 76.9, 71.8 |
-| cm_mismatch loop, preamp, int1, int2, mV (10) | 0.01, 0.12, 2.2, 2.2 | 0.18, 0.51, 0.50, 2.3 | 0.14, 6.2, 5.5, 5.8 |
-| startup, us (100) | 40.4 | 12.5 | 4.1 |
+| preamp settling error, % | 0.000095 | 0.00013 | 0.015 |
+| preamp gain error, % | -0.275 (was -1.04) | -0.212 | -0.261 at 125 C (was -0.95) |
+| pm_loop, deg (55) | 63.3 | 64.4 | 69.1 |
+| pm_preamp, pm_int1, pm_int2, deg (55) | 75.0, 66.1, 59.4 | 73.3, 69.8, 60.4 | 84.1, 68.4, 62.1 |
+| pm_bias, deg (55) | 77.3 | 74.4 | 77.6 |
+| cm_mismatch loop, preamp, int1, int2, mV (10) | 0.16, 0.04, 3.1, 2.5 | 0.11, 0.12, 0.52, 0.83 | 0.28, 5.9, 4.1, 1.6 |
+| startup, us (100) | 13.6 | 23.5 | 8.95 |
+| rstb_in_reset, mV (250) | 0.0099 | 30.6 | not rerun |
+
+The preamp gain error of the slow_passives_low column is taken at 125 C (the settle bench's
+temperature); the other figures of that column are at -40 C.
+
+The whole chain at the two 1.62 V, 125 C points, density error against 8 dVbe / Vref on the row's window
+(limit 0.5 %FS), one rstb release in every run:
+
+| Point | Fast speed | Low-power |
+|---|---|---|
+| ff, 1.62 V, 125 C | 0.228 %FS | 0.253 %FS |
+| ss, 1.62 V, 125 C, low passives | 0.217 %FS (0.726 on the last OTA) | 0.241 %FS (0.179) |
+
+signoff sim exits non-zero for these four runs, because the supply rows (tt only in the
+specification's configuration) are also printed at these points: 543 and 538 uA at fast speed, 214 and
+198 uA at low-power. They are not rows at a crossing.
 
 ## What misses
 
-At fast_low_supply the sensor loop leaves its range. The ff pnps' Vbe at 125 C is low, the current of
-the constant-gm bias is high, and the supply is 1.62 V, so the loop must pull the pair's gates down to
-176 mV, below the loop OTA's output range. Its gain falls (the 97 deg phase margin shows a loop with
-little gain, not a better one), the loop keeps 9.1 mV of offset, and the ratio is 9.843 on nominal
-devices, with no room left for mismatch. This crossing is listed in signoff/pending
-(crossing_fast_low_supply) and is not mended yet. The likely repair is less tail drop in the replica
-when the supply is low, or a loop OTA output stage that reaches nearer vss.
-
-The preamplifier's gain error is about 1 % at 1.62 V and 125 C at both crossings that have that supply,
-against the 0.25 % that the architecture budgets. It is a figure, not a row; the chain rows at the slow
-corner (1.62 V, -40 C) are where such an error would show as a density error.
+Nothing at the crossings misses a row. The preamplifier's gain error is -0.21 to -0.28 % at 1.62 V and
+125 C, against the 0.25 % that the architecture budgets (signoff/pending, preamp_gain_budget); the chain
+there still reads under 0.26 %FS. The tail's headroom over its vdsat at ss, 1.62 V, -40 C with low
+passives is 98 mV, 2 mV short of the architecture's 100 mV; the ratio there is 10.000.
