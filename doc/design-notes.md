@@ -462,6 +462,14 @@ supply, rstb drifts up to about 0.1 V (98 mV at slow in the chain run above) and
 startup bench prints the highest rstb while rst_n is low in each case with a reset, and a project row
 (rstb_in_reset) holds it under 250 mV: 20.8 mV at tt, fast speed (signoff sim startup).
 
+The first form of that figure took rstb from the start of the ramp and read 322 mV at ff, 1.62 V and
+1.98 V, 125 C (make crossings). A hand run of the clock generator alone on the 1 ms ramp at ff, 1.98 V,
+125 C showed why: under some 0.45 V of supply no gate switches, every node of the logic floats near the
+supply's middle, and rstb peaked at 0.32 V with 0.33 V of supply; from 0.45 V on it read 0 to the end of
+reset. The bench now judges rstb from the instant the supply reaches 0.8 V, half the lowest working
+supply, where a logic input can first tell a level: 0.0099 mV at ff, 1.62 V, 125 C and 27.5 mV at slow,
+low-power (signoff sim startup).
+
 counter are kit flops without an asynchronous reset, so rst_n reaches rstb only through two clock edges
 at a working supply, and until then the flops' power-up state can raise it. The same point had one
 release in the previous CI run; the cell changes in between moved that state. A maximum step of
