@@ -203,7 +203,8 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
      - serious
      - The clock generator's seven flops are its own static master-slave flop, every device with its
        junction areas (3 to 4 fF a storage node). chgtol = 1e-16 also removes the restart, at 2.2 times
-       the CPU, and was not taken.
+       the CPU, and was not taken. With the core at 4 and 40 uA and the wider OTA the chain restarted at
+       slow again, so the case is still open.
      - chain_corners at slow, fast speed on the CI deck and on the same deck with its stop moved by 3 ns;
        every chain point in CI; chain_timepoints.
    * - W6

@@ -54,85 +54,71 @@ signoff/sonde.toml simulates that extraction in every bench, so the ratio and re
 
 ## Results
 
-All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 28f0895, empty HOME,
-eight cores): `signoff run` whole on signoff/sensor_core.toml, then on signoff/sonde.toml. Every block is
-on transistors with junction areas; the sensor core is its drawn layout, extracted with capacitance only,
-and every other block is schematic with estimated wire loads. Options: Gear integration, klu, ngspice's
-default tolerances, one thread a run. signoff/sensor_core.toml printed SIGNOFF PASS (DRC, LVS, extraction,
-its ratio row at every corner and both speeds, its planted layout fault caught). signoff/sonde.toml printed
-SIGNOFF FAIL: function_tt gave no figure at tt, -40 C, fast speed (below), which was not on the pending
-list in that run; it was added to signoff/pending afterwards and CI was not run again. Every other
-failure was on the list. CI took 2095 s of wall time.
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 3429a76, empty HOME,
+CI=true, eight cores): `signoff run` whole on signoff/sensor_core.toml, then on signoff/sonde.toml. Every
+block is on transistors with junction areas; the sensor core is its drawn layout, extracted with
+capacitance only, and every other block is schematic with estimated wire loads. Options: Gear
+integration, klu, ngspice's default tolerances, one thread a run. signoff/sensor_core.toml printed
+SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both speeds, core_i2 at tt, its planted
+layout fault caught). signoff/sonde.toml printed SIGNOFF FAIL: chain_corners gave no figure at slow, both
+speeds, because the chain restarted itself there (below), and that row was not on the pending list in
+that run. It was put on the list afterwards, with commits that change only signoff/pending and the
+documents, and CI was not run again. Every other failure was on the list. CI took 3255 s of wall time,
+past the 45 minutes aimed at.
 
 ### The whole chain
 
 Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
-weighted cycles; its limit is 0.5 %FS.
+weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us.
 
 | Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital budget) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | no figure: rstb rose at 5.4 us during the supply ramp | | | | 256.9 | |
-| tt, 1.8 V, 27 C | fast | 0.090 | 0.5363 / 0.5372 | 60.42 | 295.0 + 10 | 186.9 | 913 |
-| tt, 1.8 V, 125 C | fast | 0.159 | 0.7143 / 0.7159 | 80.52 | 389.3 + 10 | 187.8 | 933 |
-| tt, 1.8 V, -40 C | low-power | 0.154 | 0.4148 / 0.4163 | 46.82 | 72.2 + 3 | 264.9 | 1341 |
-| tt, 1.8 V, 27 C | low-power | 0.156 | 0.5356 / 0.5372 | 60.42 | 95.8 + 3 | 199.4 | 834 |
-| tt, 1.8 V, 125 C | low-power | 0.170 | 0.7142 / 0.7159 | 80.52 | 130.1 + 3 | 201.1 | 757 |
-| slow (ss, 1.62 V, -40 C) | fast | no figure: the chain restarted at 175.5 and 255.5 us | | | | 185.8 | |
-| slow (ss, 1.62 V, -40 C) | low-power | 0.159 | 0.4147 / 0.4163 | 46.82 | 54.1 + 3 | 200.8 | 764 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.164 | 0.7165 / 0.7181 | 80.76 | 548.1 + 10 | 185.5 | 822 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.167 | 0.7165 / 0.7181 | 80.76 | 193.8 + 3 | 199.5 | 727 |
+| tt, 1.8 V, -40 C | fast | 0.117 | 0.4152 / 0.4163 | 46.82 | 284.4 + 10 | 254.2 | 2299 |
+| tt, 1.8 V, 27 C | fast | 0.132 | 0.5352 / 0.5366 | 60.35 | 344.1 + 10 | 189.5 | 1250 |
+| tt, 1.8 V, 125 C | fast | 0.166 | 0.7115 / 0.7132 | 80.21 | 426.0 + 10 | 187.1 | 1225 |
+| tt, 1.8 V, -40 C | low-power | 0.172 | 0.4146 / 0.4163 | 46.82 | 128.5 + 3 | 265.1 | 2098 |
+| tt, 1.8 V, 27 C | low-power | 0.205 | 0.5345 / 0.5366 | 60.35 | 143.4 + 3 | 200.8 | 1179 |
+| tt, 1.8 V, 125 C | low-power | 0.226 | 0.7109 / 0.7132 | 80.21 | 165.1 + 3 | 200.7 | 1190 |
+| slow (ss, 1.62 V, -40 C) | fast | no figure: rstb rose again at 335.5 us | | | | 184.5 | 1186 |
+| slow (ss, 1.62 V, -40 C) | low-power | no figure: rstb rose again at 410.0 and 694.0 us | | | | 195.7 | 1110 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.166 | 0.7118 / 0.7135 | 80.25 | 588.2 + 10 | 189.1 | 1117 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.209 | 0.7114 / 0.7135 | 80.25 | 230.7 + 3 | 200.3 | 1053 |
 
-- function_tt is met at five of its six points; at tt, -40 C, fast speed rstb rose during the supply
-  ramp with rst_n low, so the bench's check for a single reset release failed (signoff/pending).
-- chain_corners is met at five of six points; slow, fast speed gives no figure because three flops of the
-  clock generator fall in one solver step (doc/design-notes.md). A hand run of that deck past the restart
-  gave 0.071 %FS on the window after the second release.
-- supply_fast (305.0 uA) and supply_lp (98.8 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
-- chain_timepoints is missed at slow, low-power (200.8) and has no figure at slow, fast speed.
+- function_tt is met at all six points (0.117 to 0.226 %FS), one rstb release in each run.
+- chain_corners is met at four of six points; at slow the chain restarted itself at both speeds
+  (signoff/pending). On the previous core and OTA, with the same clock generator, both slow points had
+  one release (0.072 and 0.159 %FS, doc/design-notes.md).
+- supply_fast (354.1 uA) and supply_lp (146.4 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
+- chain_timepoints is missed at tt, low-power (200.8) and fast, low-power (200.3), with no figure at slow.
 
 ### The other benches
 
-| Row (bench) | Worst figure and where (CI run) | Limit | Status |
-|---|---|---|---|
-| ratio (ratio.sp, 40 seeds a point, drawn core) | 9.838, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.838 to 10.147 | 9.8 to 10.2 | met |
-| residual (residual.py, held operating points, drawn core) | 0.459 C at fast, low-power; 0.310 to 0.459 C over the six points | 0.5 C | met |
-| pm_loop (stability.sp) | 65.4 deg at tt, fast speed; 65.4 to 79.2 | 55 deg | met |
-| pm_preamp, pm_int1, pm_int2 (worse phase) | 83.7 (slow, fast speed), 73.8 and 68.6 deg (fast, fast speed) | 55 deg | met |
-| cm_mismatch_loop, _preamp, _int1, _int2 | 0.41, 1.56, 8.19 (fast, low-power) and 4.59 mV | 10 mV | met |
-| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 26 us at slow, low-power; 8.2 to 26 us | 100 us | met |
-| settling (settle.sp, slow, 125 C) | 0 % at both speeds | 0.05 % | met |
-| sensor_core's core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | met |
+| Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
+|---|---|---|---|---|
+| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.095, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.913 to 10.095 | 9.8 to 10.2 | 0.087 | 2 to 7, 160 |
+| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, both speeds; 0.148 to 0.161 C | 0.5 C | 0.34 C | 19 to 26, 6 |
+| pm_loop (stability.sp) | 61.6 deg at fast, fast speed; 61.6 to 77.2 | 55 deg | 6.6 deg | 125 to 181, 6 |
+| pm_preamp, pm_int1, pm_int2 (worse phase) | 76.4, 65.2 and 59.4 deg, all at fast, fast speed | 55 deg | 4.4 deg | (same runs) |
+| pm_bias (the core current's loop) | 73.7 deg at slow, low-power | 55 deg | 18.7 deg | (same runs) |
+| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 0.34, 2.10, 5.11 (slow, low-power), 2.86 and 0.011 mV | 10 mV | 4.9 mV | (same runs) |
+| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 50.05 us at slow, low-power; 11 to 50.05 us | 100 us | 50 us | 390 to 722, 6 |
+| rstb_in_reset (startup bench, from 0.8 V of supply) | 28.6 mV at slow, fast speed | 250 mV | 221 mV | (same runs) |
+| settling (settle.sp, slow, 125 C) | 1.5e-5 % at low-power, 0 at fast speed | 0.05 % | all | 129 to 146, 2 |
+| core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
+| core_i2 (the same, tt) | 40.53 uA (40.49 to 40.53) | 36 to 44 uA | 3.5 uA | seconds |
 
-Both planted faults were caught in that run: the sensor loop's compensation at a tenth of its width fails
-pm_loop, and M1's gate taken to the g2 track fails LVS.
+The chain runs take most of CI: 12 runs (signoff runs tt, 27 C once for each of its two chain rows) of
+1053 to 2299 s of transient CPU each, the tt, -40 C runs the longest. Both planted faults were caught in
+that run: the sensor loop's compensation at a tenth of its width fails pm_loop, and M1's gate taken to
+the g2 track fails LVS.
 
 Other figures:
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 | schematic, drawn core extracted |
-| Crossings (ff at 1.62 V, 125 C; passives against transistors) | all met except the ratio at ff, 1.62 V, 125 C (9.843 nominal): doc/crossings.md | `make crossings` on commit 41d1761 | schematic, drawn core extracted |
+| Crossings (ff at 1.62 V, 125 C; passives against transistors), every bench and the chain at both 1.62 V, 125 C points | every row met; the chain at 0.217 to 0.253 %FS there (0.726 at ss, 1.62 V, 125 C, low passives before the OTA's swing change): doc/crossings.md | `make crossings` on commit 6e241ee | schematic, drawn core extracted |
+| Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 (the previous core) | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
-
-### Sensor core at 4 and 40 uA (schematic, before the redraw)
-
-The core now runs at the specification's 4 and 40 uA with 12 pnp units a side, its tail stand-in
-follows the tail mirror's vdsat, and its core current comes from vref across Ru units in the bias block.
-The drawn core has not been redrawn to this device list yet, so signoff/sonde.toml simulates the
-schematic core for now (its layout key is removed), and CI has not been run on it. Every figure below
-is schematic, nominal devices unless seeds are given, one bench at one corner at a time with
-`signoff sim` (fast speed unless stated).
-
-| Figure | Value | Run |
-|---|---|---|
-| I1, I2 at tt, 27 C | 4.051, 40.51 uA, ratio 10.000 | `core --corner tt --at speed=1` on signoff/sensor_core.toml without its layout lines |
-| I2 R2 (drop_mv) | 305.7 mV (slow, -40 C) to 317.3 mV (ff, 1.62 V, 125 C) | `ratio --samples 0` at each point below |
-| Gates' common mode (gate_cm_mv) | 399.7 (slow, -40 C), 621.8 (slow, 125 C), 1059.9 (fast), 725.5 (ff, 1.62 V, 125 C), 585.8 (ss, 1.62 V, 125 C, low passives), 713.5 (tt) | the same runs; crossings from benches/crossings.toml |
-| Tail headroom over vdsat at slow, -40 C | 100.9 mV nominal, 77.6 mV at the worst of 40 seeds | `ratio --corner slow` |
-| Ratio, 3 sigma bounds of 40 seeds at slow | 9.889 to 10.115 (-40 C, fast), 9.895 to 10.110 (-40 C, low-power), 9.893 to 10.112 (125 C, fast), 9.896 to 10.109 (125 C, low-power) | `ratio --corner slow`, each point |
-| Residual | 0.153 C (tt), 0.149 C (slow), 0.161 C (fast), the same at both speeds to 0.001 C | `residual`, each corner and speed |
-| pm_loop, pm_bias | 72.97 and 75.08 deg (tt), 76.53 and 73.75 deg (slow), 67.40 and 76.48 deg (fast) | `stability --at speed=1` |
-| Startup (worst case of the four) | 14 us (tt, fast speed), 16.4 us (tt, low-power), 20.7 us (slow, fast speed), 38.4 us (slow, low-power; 26 us with the last core) | `startup`, each corner and speed |
 
 ## Commands
 
