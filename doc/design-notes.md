@@ -436,6 +436,23 @@ four to six runs, so their CPU is not comparable with the review's 484 s, which 
 timepoint counts are. Both gave 0.0722 %FS, one rstb release at 44.5 us and no wrong comparator decision
 in 240.
 
+## The chain restarted itself at slow again with the core at 4 and 40 uA (open)
+
+In the CI run of commit 3429a76 (the core at 4 and 40 uA, drawn and extracted, and the OTA with the
+wider pmos cascodes) the chain restarted itself at slow at both speeds: rstb rose again at 335.5 us at
+fast speed and at 410.0 and 694.0 us at low-power, so chain_corners has no figure there. The CI deck of
+slow, fast speed, run again by hand with signoff's start-up file and the clock generator's nodes saved,
+repeated exactly (62741 accepted timepoints) and showed the cause. At 329.519 us, 19 ns after a rising
+clock edge, rs1, rs2, sp1 and sp3 fell from 1.620 to 0.009 V in one 0.98 ns step that followed a 2.6 ns
+step, with clki high and vdd, rst_n and speed flat at 1.620 V. Their outputs sit three inverters after
+the slave node, and all of it fell inside the step. sp2, q0 and q1, also holding 1, kept their state.
+
+So the own flops' 3 to 4 fF storage nodes are not enough: their charge is still under ngspice's charge
+tolerance (10 fC), and in a step where the solver lands the latches in their other state the step
+control does not see it. The fix that held on the previous core does not hold on this one, so the next
+attempts are storage nodes of 10 fF or more (a plate on each master and slave node), chgtol in the
+chain deck alone (2.2 times the CPU on the last core), or fewer flops that hold a 1 through the run.
+
 ## The first own flop released reset one cycle early at ff, 1.98 V
 
 In a hand run of the clock generator alone (tt, ss at 1.62 V, ff at 1.62 and 1.98 V; rst_n released at
