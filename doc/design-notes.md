@@ -453,6 +453,15 @@ control does not see it. The fix that held on the previous core does not hold on
 attempts are storage nodes of 10 fF or more (a plate on each master and slave node), chgtol in the
 chain deck alone (2.2 times the CPU on the last core), or fewer flops that hold a 1 through the run.
 
+The first of those was tried on the CI decks of slow, both speeds, run by hand with signoff's start-up
+file: a 2.5 by 2.5 um MIM plate on each flop's master and slave node. Both runs had one rstb release
+(0.119 %FS at fast speed, 0.167 %FS at low-power; 183.9 and 195.8 timepoints a period; 1260 and 1200 s
+of CPU). The clock generator alone with the plates (the hand deck of the section below) kept its release,
+clear and restart timing at ss, 1.62 V, -40 C and ff, 1.98 V, 125 C, but at ss rstb rose to 0.32 V at
+5.56 us of the 10 us ramp, with about 0.9 V of supply, which the rstb_in_reset row (250 mV from 0.8 V)
+would miss: the plates slow the clear while the supply is low. The plates are not in the cell. They
+need a clear that still wins at low supply, and a run at every chain point, before they go in.
+
 ## The first own flop released reset one cycle early at ff, 1.98 V
 
 In a hand run of the clock generator alone (tt, ss at 1.62 V, ff at 1.62 and 1.98 V; rst_n released at
