@@ -130,7 +130,8 @@ Cw11 spd vss 10f
 * static master-slave flop, rising edge, asynchronous clear on rn (tie rn to vdd where unused)
 * The kit's flops carry no junction areas, so each storage node holds a femtocoulomb or two, under
 * ngspice's charge tolerance, and the step control never looked at them: three fell in one solver step
-* at slow. Here every device carries its junctions and the storage nodes some 3 to 4 fF.
+* at slow. Here every device carries its junctions and the storage nodes some 3 to 4 fF, still under that
+* tolerance: with the 4 and 40 uA core four of these fell in one step at slow (doc/design-notes.md).
 .subckt clkgen_flop vdd vss ck d rn q
 
 * local clock: cn is ck inverted, cp is ck
