@@ -108,8 +108,9 @@ Xq1 vdd vss clki c1 vdd q1 clkgen_flop
 XPq0b q0b q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNq0b q0b q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* rstb falls with go and rises after the count: four cycles low
-Xrb q1 q0 go vss vss vdd vdd rstb sky130_fd_sc_hd__and3_2
+* rstb falls with go and rises after the count: four cycles low; rst_n itself holds it low, whatever
+* state the flops take while the supply is still too low for their clear to win
+Xrb q1 q0 go rst_n vss vss vdd vdd rstb sky130_fd_sc_hd__and4_2
 Xsp sp2 vss vss vdd vdd spd sky130_fd_sc_hd__buf_2
 
 * wire loads
@@ -130,8 +131,9 @@ Cw11 spd vss 10f
 * static master-slave flop, rising edge, asynchronous clear on rn (tie rn to vdd where unused)
 * The kit's flops carry no junction areas, so each storage node holds a femtocoulomb or two, under
 * ngspice's charge tolerance, and the step control never looked at them: three fell in one solver step
-* at slow. Here every device carries its junctions and the storage nodes some 3 to 4 fF, still under that
-* tolerance: with the 4 and 40 uA core four of these fell in one step at slow (doc/design-notes.md).
+* at slow. Every device here carries its junctions, and the master and slave nodes each carry a MIM plate
+* of some 12 fF, so a state holds about 20 fC, twice that tolerance: with junctions alone (3 to 4 fF) four
+* of these flops still fell in one step at slow (doc/design-notes.md).
 .subckt clkgen_flop vdd vss ck d rn q
 
 * local clock: cn is ck inverted, cp is ck
@@ -143,6 +145,7 @@ XNc2 cp cn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 
 * master: follows d while ck is low
 XNm1 d cn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPm1 d cp m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCm m vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12 fF: the master's state above the charge tolerance
 
 * mb is m and rn inverted: a clear forces it high
 XPa1 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -159,6 +162,8 @@ XPk2 mf cn m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd
 * slave: takes mb while ck is high
 XNs1 mb cp s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPs1 mb cn s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCs s vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12 fF, as the master's
+XPr s rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a clear charges the slave's plate directly, not through a transmission gate
 
 * slave inverted, then two stages to q
 * Clock to q must outlast the next flop's master closing, which ends when cp has risen: without the two
