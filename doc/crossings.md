@@ -56,6 +56,12 @@ The whole chain at the two 1.62 V, 125 C points, density error against 8 dVbe / 
 | ff, 1.62 V, 125 C | 0.228 %FS | 0.253 %FS |
 | ss, 1.62 V, 125 C, low passives | 0.217 %FS (0.726 on the last OTA) | 0.241 %FS (0.179) |
 
+The same four runs again after the clock generator's flops gained their 12 fF plates and rstb its gate
+on rst_n (signoff sim benches/crossings.toml chain --corner C --at speed=S --at temp=125 --samples 0 on
+commit d4a81a7, one rstb release in every run): 0.2279 and 0.2588 %FS at ff, 1.62 V, 125 C (fast speed,
+low-power), 0.2169 and 0.2415 %FS at ss, 1.62 V, 125 C with low passives. The other benches were not run
+again at the crossings after that change.
+
 signoff sim exits non-zero for these four runs, because the supply rows (tt only in the
 specification's configuration) are also printed at these points: 543 and 538 uA at fast speed, 214 and
 198 uA at low-power. They are not rows at a crossing.

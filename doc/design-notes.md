@@ -436,7 +436,7 @@ four to six runs, so their CPU is not comparable with the review's 484 s, which 
 timepoint counts are. Both gave 0.0722 %FS, one rstb release at 44.5 us and no wrong comparator decision
 in 240.
 
-## The chain restarted itself at slow again with the core at 4 and 40 uA (open)
+## The chain restarted itself at slow again with the core at 4 and 40 uA
 
 In the CI run of commit 3429a76 (the core at 4 and 40 uA, drawn and extracted, and the OTA with the
 wider pmos cascodes) the chain restarted itself at slow at both speeds: rstb rose again at 335.5 us at
@@ -459,8 +459,46 @@ file: a 2.5 by 2.5 um MIM plate on each flop's master and slave node. Both runs 
 of CPU). The clock generator alone with the plates (the hand deck of the section below) kept its release,
 clear and restart timing at ss, 1.62 V, -40 C and ff, 1.98 V, 125 C, but at ss rstb rose to 0.32 V at
 5.56 us of the 10 us ramp, with about 0.9 V of supply, which the rstb_in_reset row (250 mV from 0.8 V)
-would miss: the plates slow the clear while the supply is low. The plates are not in the cell. They
-need a clear that still wins at low supply, and a run at every chain point, before they go in.
+would miss: the plates slow the clear while the supply is low. They needed a clear that still wins at low
+supply, and a run at every chain point, before they went in.
+
+Fix: the plates, with two changes for the clear. rst_n is now the fourth input of rstb's gate (and4_2 in
+place of and3_2), so rstb is low whenever rst_n is, whatever state the flops hold while the supply is too
+low for their clear to win; and a pfet on rn charges each slave's plate directly instead of through the
+slave's transmission gate. Each storage node now holds about 20 fC at 1.62 V, twice the charge tolerance.
+The clock generator alone (hand deck below, 90 us, 100 fF a phase) at tt, ss at 1.62 V -40 C and 125 C, ff
+at 1.62 and 1.98 V, 125 C: rstb at most 13.4 mV from 0.8 V of supply (22 mV from the ramp's start),
+release 4.5 us after rst_n, clear within 1 ns, a four-cycle restart on the speed change, and 156 to 168
+accepted timepoints a period (166 at tt without the plates).
+
+The whole chain with the fix, each run signoff sim chain at its point with --samples 0 on commit d4a81a7
+(schematic, drawn core extracted), up to ten runs sharing the machine's eight cores, so the CPU is inflated
+by up to a quarter against a run alone; every run had one rstb release:
+
+| Point | Speed | Restarts | %FS | Timepoints a period | Transient CPU |
+|---|---|---|---|---|---|
+| slow (CI deck) | fast | 0 | 0.1185 | 184.1 | 1163 s |
+| slow, the same deck with its stop moved by 3 ns (hand run, signoff's start-up file) | fast | 0 | 0.1185 | 184.2 | 1158 s |
+| slow | low-power | 0 | 0.1667 | 195.7 | 1096 s |
+| fast | fast | 0 | 0.1664 | 189.0 | 1107 s |
+| fast | low-power | 0 | 0.2094 | 200.5 | 1100 s |
+| tt, 27 C | fast | 0 | 0.1322 | 189.2 | 1517 s |
+| tt, 27 C | low-power | 0 | 0.1989 | 204.8 | 1485 s |
+| tt, -40 C | fast | 0 | 0.1172 | 254.7 | 2544 s |
+| tt, -40 C | low-power | 0 | 0.1717 | 265.8 | 2271 s |
+| tt, 125 C | fast | 0 | 0.1659 | 186.5 | 1505 s |
+| tt, 125 C | low-power | 0 | 0.2264 | 200.8 | 1481 s |
+| ff, 1.62 V, 125 C, low passives (crossing) | fast | 0 | 0.2279 | 180.1 | 1493 s |
+| ss, 1.62 V, 125 C, low passives (crossing) | fast | 0 | 0.2169 | 182.2 | 1486 s |
+| ff, 1.62 V, 125 C, low passives (crossing) | low-power | 0 | 0.2588 | 191.2 | 821 s |
+| ss, 1.62 V, 125 C, low passives (crossing) | low-power | 0 | 0.2415 | 201.8 | 916 s |
+
+The plates cost 4 timepoints a period at tt, 27 C, low-power (204.8 against 200.75 in the CI run of
+3429a76) and none at fast speed. At slow, fast speed the comparator's decisions over the window include one
+against the sign of an int2 output of 11 mV (cycle 42), on both slow decks; every other run judged none
+wrong. The density there is 0.1185 %FS. The startup bench on the same commit gave rstb_in_reset 17.0 mV
+at slow, low-power and 0.018 mV at fast, fast speed (28.6 mV worst in the CI run before), startup 43.4 and
+11 us.
 
 ## The first own flop released reset one cycle early at ff, 1.98 V
 
