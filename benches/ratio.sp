@@ -25,7 +25,7 @@ rib2 vdd ib2 100k
 
 * the sensor joined as in cells/sensor.spice, with an ammeter in each leg
 xcore vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref sensor_core
-xloop vdd vss s1 s2 g1 g2 gref ib3 ph1 ph1b ph2 ph2b sensor_loop
+xloop vdd vss s1 s2 g1 g2 gref ib3 spd ph1 ph1b ph2 ph2b sensor_loop
 * a tail unit's copy at the tail's bias, for its vdsat, since extraction renames the core's devices
 xtailcopy tailcopy ibc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 etailcopy tailcopy 0 xcore.tail 0 1

@@ -42,7 +42,7 @@ vrstb rstb 0 {{vdd}}
 
 * bias and the sensor, the bias's other OTA currents into rough stand-ins for the OTAs' input diodes
 xbias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm bias
-xsensor vdd vss ibc ib3 ph1 ph1b ph2 ph2b e1 e2 sensor
+xsensor vdd vss ibc ib3 spd ph1 ph1b ph2 ph2b e1 e2 sensor
 rib0 vdd ib0 100k
 rib1 vdd ib1 100k
 rib2 vdd ib2 100k

@@ -48,8 +48,8 @@ xclkgen vdd vss clk rst_n speed ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb
 xbias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm bias
 
 * preamplifier and modulator, as in the chain
-xpreamp vdd vss e2 e1 pre_p pre_n vcm ib0 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb preamp
-xmodulator vdd vss pre_p pre_n vref vcm ib1 ib2 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs modulator
+xpreamp vdd vss e2 e1 pre_p pre_n vcm ib0 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb preamp
+xmodulator vdd vss pre_p pre_n vref vcm ib1 ib2 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs modulator
 
 * the sensor's bias inputs, left out here: each current sinks through about its diode's drop
 rcore vdd ibc 150k

@@ -39,13 +39,13 @@ xbias vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm bias
 
 * sensor block, broken at the loop OTA's outputs
 xcore vdd vss ibc g1c g2c s1 s2 e1 e2 e1 e2 gref sensor_core
-xloop vdd vss s1 s2 g1 g2 gref ib3 ph1 ph1b ph2 ph2b sensor_loop
+xloop vdd vss s1 s2 g1 g2 gref ib3 spd ph1 ph1b ph2 ph2b sensor_loop
 vbreak1 g1c g1 dc 0 ac 0
 vbreak2 g2c g2 dc 0 ac 0
 
 * preamplifier and modulator, each OTA loaded by its next stage, with sonde's wire loads
-xpreamp vdd vss e2 e1 pre_p pre_n vcm ib0 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb preamp
-xmodulator vdd vss pre_p pre_n vref vcm ib1 ib2 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs modulator
+xpreamp vdd vss e2 e1 pre_p pre_n vcm ib0 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb preamp
+xmodulator vdd vss pre_p pre_n vref vcm ib1 ib2 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs modulator
 cbs bs 0 5f
 cw_e1 e1 vss 30f
 cw_e2 e2 vss 30f

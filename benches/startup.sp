@@ -45,7 +45,7 @@ rib2 vdd ib2 100k
 
 * the sensor joined as in cells/sensor.spice, with an ammeter in each leg
 xcore vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref sensor_core
-xloop vdd vss s1 s2 g1 g2 gref ib3 ph1 ph1b ph2 ph2b sensor_loop
+xloop vdd vss s1 s2 g1 g2 gref ib3 spd ph1 ph1b ph2 ph2b sensor_loop
 vleg1 d1 e1 0
 vleg2 d2 e2 0
 ce1 e1 vss 50f

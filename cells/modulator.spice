@@ -1,9 +1,9 @@
 * second-order switched-capacitor delta-sigma modulator
-.subckt modulator vdd vss inp inn vref vcm ib1 ib2 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs
+.subckt modulator vdd vss inp inn vref vcm ib1 ib2 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs
 
 * integrators: the plus side (sp1, sp2) feeds the OTA's minus input and is fed back from outp
-Xint1 vdd vss sn1 sp1 o1p o1n vcm ib1 ph1 ph1b ph2 ph2b rstb ota
-Xint2 vdd vss sn2 sp2 o2p o2n vcm ib2 ph1 ph1b ph2 ph2b rstb ota
+Xint1 vdd vss sn1 sp1 o1p o1n vcm ib1 spd ph1 ph1b ph2 ph2b rstb ota
+Xint2 vdd vss sn2 sp2 o2p o2n vcm ib2 spd ph1 ph1b ph2 ph2b rstb ota
 
 * comparator and bs flop: decide at lat's rise, take q at its fall
 Xcmp vdd vss o2p o2n lat q qb comparator

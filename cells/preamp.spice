@@ -1,8 +1,8 @@
 * CDS preamplifier, gain 8
-.subckt preamp vdd vss inp inn outp outn vcm ib ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb
+.subckt preamp vdd vss inp inn outp outn vcm ib spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb
 
 * amplifier: xp at the OTA's plus input, fed back from outn
-Xota vdd vss xp xn outp outn vcm ib ph1 ph1b ph2 ph2b rstb ota
+Xota vdd vss xp xn outp outn vcm ib spd ph1 ph1b ph2 ph2b rstb ota
 
 * C1, 4 units of 0.5 pF a side: kT/C budget; bottom plate on the emitter side
 XC1p1 xp ap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

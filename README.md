@@ -18,14 +18,14 @@ mu = 8 dVbe / Vref. A sinc3 decimator is to turn the bitstream into a code linea
 | Block | File | Ports (in order) |
 |---|---|---|
 | sensor_core | cells/sensor_core.spice | vdd vss ibc g1 g2 s1 s2 d1 d2 e1 e2 gref |
-| ota | cells/ota.spice | vdd vss inp inn outp outn vcmref ib ph1 ph1b ph2 ph2b rstb |
+| ota | cells/ota.spice | vdd vss inp inn outp outn vcmref ib spd ph1 ph1b ph2 ph2b rstb |
 | bias | cells/bias.spice | vdd vss spd vref rstb ibc ib0 ib1 ib2 ib3 vcm |
 | comparator | cells/comparator.spice | vdd vss inp inn clk q qb |
 | clkgen | cells/clkgen.spice | vdd vss clk rst_n speed ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb spd |
-| sensor_loop | cells/sensor_loop.spice | vdd vss s1 s2 g1 g2 gref ib ph1 ph1b ph2 ph2b |
-| sensor | cells/sensor.spice | vdd vss ibc ib ph1 ph1b ph2 ph2b e1 e2 |
-| preamp | cells/preamp.spice | vdd vss inp inn outp outn vcm ib ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb |
-| modulator | cells/modulator.spice | vdd vss inp inn vref vcm ib1 ib2 ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs |
+| sensor_loop | cells/sensor_loop.spice | vdd vss s1 s2 g1 g2 gref ib spd ph1 ph1b ph2 ph2b |
+| sensor | cells/sensor.spice | vdd vss ibc ib spd ph1 ph1b ph2 ph2b e1 e2 |
+| preamp | cells/preamp.spice | vdd vss inp inn outp outn vcm ib spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb |
+| modulator | cells/modulator.spice | vdd vss inp inn vref vcm ib1 ib2 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs |
 | sonde | cells/sonde.spice | vdd vss clk vref speed rst_n bs e1 e2 spd rstb |
 
 sonde outputs the synchronised speed (spd) and the restart (rstb). The decimator must take its speed and
