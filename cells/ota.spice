@@ -54,18 +54,16 @@ XMs1 sn cmc vss vss sky130_fd_pr__nfet_01v8 w=74 l=2 nf=1 ad=21.46 as=21.46 pd=1
 XMs2 sp cmc vss vss sky130_fd_pr__nfet_01v8 w=74 l=2 nf=1 ad=21.46 as=21.46 pd=148.58 ps=148.58
 
 * output compensation
-* 0.35 pF per side and the CMFB's 0.3 pF keep the lightest loop (int2 holding) below the fold-node pole
-XCo1 outp vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XCo2 outn vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* 0.55 pF per side keeps the lightest loop (int2 holding) below the fold-node pole
+XCo1 outp vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
+XCo2 outn vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 
 * switched-capacitor CMFB
-* Cc 300 fF senses the outputs; Cs 150 fF refreshes it from vcmref and vbn each ph1
-* Both scale with the sinks' gate: at 100 and 50 fF the 74 um sinks halved the divider onto cmc, and a
-* common-mode kick took 2100 ns to settle at slow, low-power.
-XCc1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCc2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCs1 lp x sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-XCs2 ln x sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+* Cc 100 fF senses the outputs; Cs 50 fF refreshes it from vcmref and vbn each ph1
+XCc1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XCc2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XCs1 lp x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCs2 ln x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ph1: Cs across vcmref and vbn
 * Minimum lvt transmission gates, 50 kohm at worst (ss, 1.62 V, -40 C): a few ns on Cs

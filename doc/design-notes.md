@@ -376,6 +376,80 @@ at 27 C), because the pmos replica's margin at quarter bias is n VT ln 16, and t
 0.12 V (slow, -40 C, 1.5 uA of ib) to 0.14 V (tt, 2.35 uA), where their output conductance is high. A
 larger density ratio gives that back but takes the upper swing at ss, 1.62 V, 125 C.
 
+## Preamplifier gain error at a quarter bias and at 1.62 V, 125 C
+
+The preamplifier's gain error was 0.27 to 0.38 % at low-power and 0.26 to 0.28 % at both 1.62 V, 125 C
+crossings with low passives, against the architecture's 0.25 % budget. Both causes lay in the OTA. At a
+quarter bias the pmos replica's margin, n VT ln 17, left the top sources 0.11 to 0.14 V, where their ro
+is a sixth of its value at 0.2 V (0.56 against 3.4 Mohm at ss, -40 C). At full bias, 1.62 V and 125 C the
+output range ends near 0.48 and 1.12 V, where the sinks and the cascodes run short of Vds, and the gain
+at those ends sets the error of a 0.32 V swing.
+
+Fix. The speed now reaches the OTA (port spd after ib, wired through preamp, modulator, sensor_loop,
+sensor, sonde and the benches). At low-power spd opens a bypass switch, and three more units of the pmos
+replica in series make it four times as long, so the top sources get n VT ln 68 while the full-bias
+replica is as it was. The pmos cascodes are 280/1.75 (from 240/1.5) with the replica at the same l, and
+they and the top sources are drawn in two fingers, so that the fold node carries half of their
+junctions. The sinks are 74/2 (from 24/2) and the vbn diode, the tail and the replica's sink are three
+times as wide, so every current is as before and the sinks' lower vdsat widens the lower end. The sinks
+carry 3 % over 2 ib at vbn, which holds the output common mode under vcmref (at 72 um it sat 0.8 to
+1.2 mV over it). Co is 0.55 pF a side (from 0.5) to give back the phase margin that the longer cascodes
+took.
+
+Settle bench, preamp_gain_err_pct, schematic with the drawn core extracted. The after column is the
+design with 72 um sinks, run at every point; the 74 um sinks were run where marked and moved the figure
+by under 0.002 %.
+
+| Point | Before | After |
+|---|---|---|
+| tt, 27 C, fast speed | -0.213 % | -0.176 % |
+| tt, 27 C, low-power | -0.27 % | -0.166 % |
+| slow, -40 C, low-power | -0.38 % | -0.197 % (74 um: -0.197 %) |
+| slow, 125 C, low-power | -0.28 % | -0.159 % |
+| slow, 125 C, fast speed | -0.23 % | -0.186 % |
+| ff, 1.62 V, 125 C, low passives, fast speed | -0.275 % | -0.215 % (74 um: -0.213 %) |
+| ss, 1.62 V, 125 C, low passives, fast speed | -0.261 % | -0.217 % (74 um: -0.217 %) |
+
+Stability bench (signoff sim signoff/sonde.toml stability --corner C --at speed=S), schematic with the
+drawn core extracted, phase margins in deg, worse phase. Before is commit d4a81a7 (fast, fast speed from
+the README's CI run); after is the 72 um design at tt and slow and the 74 um one at fast.
+
+| Corner, speed | pm_loop | pm_preamp | pm_int1 | pm_int2 | worst cm_mismatch (mV) |
+|---|---|---|---|---|---|
+| tt, fast speed, before / after | 67.3 / 68.3 | 81.7 / 81.1 | 68.1 / 68.8 | 62.2 / 63.4 | 1.96 / 3.29 (int2) |
+| tt, low-power, before / after | 75.5 / 79.3 | 80.1 / 84.4 | 69.2 / 75.7 | 64.2 / 72.1 | 1.34 / 3.32 (int2) |
+| slow, fast speed, before / after | 70.3 / 72.1 | 79.3 / 79.3 | 72.0 / 73.7 | 61.7 / 64.6 | 2.34 / 3.83 (preamp) |
+| slow, low-power, after | 81.7 | 83.9 | 79.2 | 74.5 | 3.19 (int2) |
+| fast, fast speed, before / after | 61.6 / 61.1 | 76.4 / 73.6 | 65.2 / 63.6 | 59.4 / 58.1 | 4.16 (int1) |
+| fast, low-power, after | 74.5 | 82.4 | 70.6 | 66.5 | 7.14 (int1) |
+
+The common-mode loop is slower: the sinks' gate loads cmc three times as much, so the divider from Cc
+onto cmc is a third of what it was, and a common-mode kick takes about twice as long to settle (stability
+bench, cmfb_settle_ns, 444 against 199 ns at tt, fast speed and 2100 ns at slow, low-power). It settles
+within a phase at fast speed, but at slow, low-power it takes 2100 ns against a 2 us phase (1311 ns
+with the old sinks and the speed switch). This is still open. The output common mode at the end of the amplifying phase (a hand
+run of the settle deck at the crossings) is 0.799 V at ff and 0.798 V at ss, 1.62 V, 125 C, against
+0.799 V before at ff.
+
+Tried first, and dropped:
+- Pmos cascodes 400/2.5 and nmos cascodes 48/2, with the speed switch: -0.199 % at ff, 1.62 V, 125 C,
+  but at fast, fast speed the phase margins fell to 38.5 deg (int2), 45.5 (int1), 49.5 (loop) and 56.3
+  (preamp). The cascodes' gate capacitance on the fold node grew 2.8 times and brought its pole onto the
+  crossover.
+- The speed switch built from a 0.7 um replica finger and a switched 2.8 um one: -0.212 % at slow,
+  -40 C, low-power, but tt, fast speed went from -0.213 to -0.229 %. The narrow finger's Vt is not the
+  3.5 um replica's, and the full-bias margin moved with it. Series units of the full width leave the
+  full-bias replica as it was.
+- Pmos cascodes 280/1.75 with 72 um sinks and Co 0.5 pF: pm_int2 55.1 deg at fast, fast speed, and
+  56.8 deg with the two-finger drawing; Co 0.55 pF gives 58.1 deg.
+- Cc and Cs three times as large (300 and 150 fF) with Co 0.35 pF, to give the common-mode loop its
+  divider back: the kick settled in 230 ns at fast, fast speed and 1071 ns at slow, low-power, with the
+  same phase margins, but cm_mismatch_int1 read 10.9 mV at fast, low-power, over its 10 mV row.
+- In the hand DC run (the OTA with the bias block, cmc held at vbn, one output swept): an nmos replica
+  ratio of 8 or 14 instead of 12 (8 cost 30 % of the gain at tt, 14 took the lower end at ss, 1.62 V,
+  125 C), top sources at l 6 (less gain than at l 4 in this model), and a full-bias pmos ratio of 12
+  instead of 17 (35 % less gain everywhere).
+
 ## The chain restarted itself at slow: three flops fell in one step
 
 With the lvt switches and the new cascode bias, the chain at slow restarted once at each speed: rstb
