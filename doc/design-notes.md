@@ -428,8 +428,8 @@ onto cmc is a third of what it was, and a common-mode kick takes about twice as 
 bench, cmfb_settle_ns, 444 against 199 ns at tt, fast speed and 2100 ns at slow, low-power). It settles
 within a phase at fast speed, but at slow, low-power it takes 2100 ns against a 2 us phase (1311 ns
 with the old sinks and the speed switch). This is still open. The output common mode at the end of the amplifying phase (a hand
-run of the settle deck at the crossings) is 0.799 V at ff and 0.798 V at ss, 1.62 V, 125 C, against
-0.799 V before at ff.
+run of the settle deck at the crossings) is 0.799 V at ff, 1.62 V, 125 C, against 0.799 V before.
+At ss, 1.62 V, 125 C it read 0.801 V with the 72 um sinks, and was not run again with 74 um.
 
 Tried first, and dropped:
 - Pmos cascodes 400/2.5 and nmos cascodes 48/2, with the speed switch: -0.199 % at ff, 1.62 V, 125 C,
