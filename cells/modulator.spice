@@ -9,54 +9,16 @@ Xint2 vdd vss sn2 sp2 o2p o2n vcm ib2 spd ph1 ph1b ph2 ph2b rstb ota
 Xcmp vdd vss o2p o2n lat q qb comparator
 Xff lat q rstb vss vss vdd vdd bs sky130_fd_sc_hd__dfrtn_1
 
-* DAC controls: rp on in ph1 and whenever bs is 0, rn in ph1 and whenever bs is 1; dp, dn in ph2 when bs is 1 (dp) or 0 (dn)
-* rp and rn hold through ph2 and the gaps when the bit leaves their plates where ph1 put them, so they switch
-* on ph1's edges only, and only when the bit asks for it; bs changes while ph1 is still high. Each control is
-* one gate from the phases, on regular-Vt devices: at -40 C every edge that trailed a phase edge cost the
-* chain its own burst of solver steps.
-XPbsb bsb bs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the flop sees one gate; bsb and bst each carry some 10 um of the decode
-XNbsb bsb bs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbst bst bsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNbst bst bsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* rpb = !(ph1 + bsb), rp = !(ph1b.bs)
-XNrpb1 rpb ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNrpb2 rpb bsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPrpb1 rpy bsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPrpb2 rpb ph1 rpy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 um of pfet gate at l=0.35 on rpb
-XNrp1 rp ph1b rpz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNrp2 rpz bst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPrp1 rp ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPrp2 rp bst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* rnb = !(ph1 + bs), rn = !(ph1b.bsb)
-XNrnb1 rnb ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNrnb2 rnb bst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPrnb1 rny bst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPrnb2 rnb ph1 rny vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNrn1 rn ph1b rnz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNrn2 rnz bsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPrn1 rn ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPrn2 rn bsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* dpb = !(ph2.bs), dp = !(ph2b + bsb)
-XNdpb1 dpb ph2 dpx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdpb2 dpx bst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdpb1 dpb ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdpb2 dpb bst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdp1 dp ph2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNdp2 dp bsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPdp1 dpw ph2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPdp2 dp bsb dpw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dnb = !(ph2.bsb), dn = !(ph2b + bs)
-XNdnb1 dnb ph2 dnx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdnb2 dnx bsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdnb1 dnb ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdnb2 dnb bsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNdn1 dn ph2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNdn2 dn bst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPdn1 dnw ph2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPdn2 dn bst dnw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* DAC controls: rp, rn on in ph1 and in ph2 when bs is 0 (rp) or 1 (rn); dp, dn in ph2 when bs is 1 (dp) or 0 (dn)
+Xbsb bs vss vss vdd vdd bsb sky130_fd_sc_hd__inv_1
+Xrp0 ph2 bsb ph1 vss vss vdd vdd rpb sky130_fd_sc_hd__a21oi_1
+Xrp1 rpb vss vss vdd vdd rp sky130_fd_sc_hd__inv_2
+Xrn0 ph2 bs ph1 vss vss vdd vdd rnb sky130_fd_sc_hd__a21oi_1
+Xrn1 rnb vss vss vdd vdd rn sky130_fd_sc_hd__inv_2
+Xdp0 ph2 bs vss vss vdd vdd dpb sky130_fd_sc_hd__nand2_1
+Xdp1 dpb vss vss vdd vdd dp sky130_fd_sc_hd__inv_2
+Xdn0 ph2 bsb vss vss vdd vdd dnb sky130_fd_sc_hd__nand2_1
+Xdn1 dnb vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
 
 * reset: short the integrating caps while rstb is low
 Xrst rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
