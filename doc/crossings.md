@@ -66,9 +66,16 @@ signoff sim exits non-zero for these four runs, because the supply rows (tt only
 specification's configuration) are also printed at these points: 543 and 538 uA at fast speed, 214 and
 198 uA at low-power. They are not rows at a crossing.
 
+After that, the OTA gained its speed switch, longer pmos cascodes and wider sinks (doc/design-notes.md,
+"Preamplifier gain error at a quarter bias and at 1.62 V, 125 C"). The settle bench then gave a preamp
+gain error of -0.213 % at fast_low_supply (a hand run of signoff's settle deck) and -0.217 % at ss, 1.62 V,
+125 C with low passives (signoff sim benches/crossings.toml settle --corner slow_passives_low --at speed=1
+--at temp=125 --samples 0), both on the final OTA, schematic with the drawn core extracted. Neither the
+chain nor the other benches were run at the crossings on that OTA.
+
 ## What misses
 
-Nothing at the crossings misses a row. The preamplifier's gain error is -0.21 to -0.28 % at 1.62 V and
-125 C, against the 0.25 % that the architecture budgets (signoff/pending, preamp_gain_budget); the chain
-there still reads under 0.26 %FS. The tail's headroom over its vdsat at ss, 1.62 V, -40 C with low
+Nothing at the crossings misses a row. The preamplifier's gain error at 1.62 V and 125 C is -0.213 and
+-0.217 % on the final OTA, inside the 0.25 % that the architecture budgets (-0.275 and -0.261 % in the
+table above, on the OTA before). The tail's headroom over its vdsat at ss, 1.62 V, -40 C with low
 passives is 98 mV, 2 mV short of the architecture's 100 mV; the ratio there is 10.000.

@@ -431,6 +431,15 @@ with the old sinks and the speed switch). This is still open. The output common 
 run of the settle deck at the crossings) is 0.799 V at ff, 1.62 V, 125 C, against 0.799 V before.
 At ss, 1.62 V, 125 C it read 0.801 V with the 72 um sinks, and was not run again with 74 um.
 
+On the final cell (74 um sinks, commit e758fa9 and its parent), signoff sim settle at tt, 27 C gave
+-0.176 % at fast speed and -0.166 % at low-power, and -0.158 % at slow, 125 C, low-power; signoff sim
+stability at tt, fast speed and slow, low-power (--samples 0) met every row, pm_int2 63.4 and 74.5 deg.
+The whole chain on that cell with the kit's DAC control gates (signoff sim chain --samples 0, schematic,
+drawn core extracted, one rstb release each, no wrong comparator decision): slow, -40 C 0.110 %FS at fast
+speed (184.6 timepoints a period) and 0.088 %FS at low-power (195.4); tt, 27 C, low-power 0.126 %FS
+(204.2), against 0.119, 0.167 and 0.199 %FS on the OTA before. With the one-gate DAC decode of the last
+section also in, fast, 125 C read 0.124 and 0.125 %FS (0.166 and 0.209 before).
+
 Tried first, and dropped:
 - Pmos cascodes 400/2.5 and nmos cascodes 48/2, with the speed switch: -0.199 % at ff, 1.62 V, 125 C,
   but at fast, fast speed the phase margins fell to 38.5 deg (int2), 45.5 (int1), 49.5 (loop) and 56.3
@@ -682,3 +691,61 @@ Abutting the 48 um tall follower XMRF against the 16 um replica unit XMR1, and X
 and the two rows clashed. Units of unequal height now keep a 1.0 um gap between their rings. The gap then
 left XMRF's and XMR1's wells 0.47 um apart (nwell.2a, hvi.5), under the 1.27 um rule, so nwell is painted
 across it and both sit in one well on rtail, where both bodies are tied.
+
+## The chain at tt, -40 C took a third more timepoints than at 27 C (open)
+
+In CI the chain at tt, -40 C took 82000 to 86000 accepted timepoints (about 260 a clock period at fast
+speed) against 62000 to 64000 at 27 C, and twice the CPU. The CI deck of tt, -40 C, fast speed, run by
+hand to 60 us with signoff's start-up file and counted after 45 us, gave 258.5 timepoints a period
+against 194.3 for the same deck at 27 C (schematic, drawn core extracted). The extra points sit at the
+four late phase events: 8 to 10 ns after each clock edge, where the late copy falls, and some 17 ns after,
+where the other phase rises, each costing 12 to 18 points more than at 27 C. The clock edge itself costs
+the same at both. Inside each of those windows the transitions ran one after another (the phase gate, the
+pre-driver, the drivers, the DAC controls' kit a21oi_1, whose hvt pfets are slow when cold, then the
+inv_2 after it), each in steps of 15 to 50 ps, while at 27 C the solver crossed the same cascade in a few
+steps of 100 to 900 ps.
+
+Tried, each on that hand deck at tt, -40 C:
+- the DAC controls as one gate each from the phases, on regular-Vt devices (nfet gate from the bars, pfet
+  gate from the phases): 250.2;
+- that, with the clock generator's late drivers fed straight from the phase gates (one stage less each):
+  251.0;
+- that, with a second inverter after each delay ramp, so that da and db switch sharply: 262.5 (195.5 at
+  27 C), because the comparator's regeneration after lat, not db's tail, kept the steps short after the
+  ph1 edge;
+- that, with the late drivers at half width: 248.1;
+- that, with the decode on long devices (l 0.5 and 1) so that the DAC switches turn on slowly: 261.1 and
+  263.1.
+
+Last tried, in the modulator, and taken out again: rp and rn hold through ph2 and the gaps whenever the bit leaves their plates where
+ph1 put them (rp = ph1 + !bs, rn = ph1 + bs), so each cycle only one of them switches, and only on ph1's
+edges; the bit changes while ph1 is still high, so neither glitches. dp and dn stay in ph2. Every control
+is one gate from the phases on regular-Vt devices. The same hand decks then gave, in timepoints a period
+after 45 us:
+
+| Point (hand deck, 60 us, schematic) | Before | After |
+|---|---|---|
+| tt, 1.8 V, -40 C | 258.5 | 243.7 |
+| tt, 1.8 V, 27 C | 194.3 | 192.5 |
+| ss, 1.62 V, -40 C | 186.9 | 194.9 |
+| ff, 1.98 V, 125 C | 195.7 | 195.3 |
+
+Non-overlap from the saved phases (50 % crossings, both copies of each phase) is 5.6 to 18.2 ns, the
+advance 4.1 to 12.9 ns, and rp or rn is off at least 5.9 ns before ph2 rises wherever dp or dn follows.
+The whole chain at tt, -40 C, fast speed (signoff sim chain --corner tt --at speed=1 --at temp=-40,
+schematic, drawn core extracted) then took 82225 accepted timepoints, 241.8 a period over the run, against
+254.2 in the README's CI run, with density 0.41515 against 0.41633 expected (0.117 %FS, as before), dVbe
+46.82 mV, no wrong comparator decision in 247 and 2324 s of CPU on a shared machine. At ss, 1.62 V, -40 C
+the count rose by 8 a period, so chain_timepoints at slow, low-power, near its limit before, needs a run.
+The goal of about 215 at tt, -40 C is not reached. What is left in each late window is the one DAC control
+that still switches there (dn or dp after ph2, rn or rp after ph1, 15 to 18 steps of 15 to 30 ps), the
+bs flop's clock nodes and the comparator's regeneration after lat. The next step is DAC switches gated by
+the phases themselves, each in series with a device on the bit, so that no control switches at the late
+events at all.
+
+With the OTA of the speed switch (section "Preamplifier gain error at a quarter bias and at 1.62 V,
+125 C"), the same decode on the whole chain at slow, low-power took 200.51 timepoints a period (signoff
+sim chain --corner slow --at speed=0 --at temp=-40 --samples 0, commit ef8ae9d), over the 200 of
+chain_timepoints, which that point met before; without it, 195.4 on the same OTA. The decode is not in the modulator, which keeps the kit's
+a21oi_1 and inv_2 gates; the tt, -40 C runs still take about 255 to 266 timepoints a period and the most
+CPU of CI.
