@@ -431,7 +431,7 @@ with the old sinks and the speed switch). This is still open. The output common 
 run of the settle deck at the crossings) is 0.799 V at ff, 1.62 V, 125 C, against 0.799 V before.
 At ss, 1.62 V, 125 C it read 0.801 V with the 72 um sinks, and was not run again with 74 um.
 
-On the final cell (74 um sinks, commit e758fa9 and its parent), signoff sim settle at tt, 27 C gave
+On the final cell (74 um sinks, commit 899b7c8 and its parent), signoff sim settle at tt, 27 C gave
 -0.176 % at fast speed and -0.166 % at low-power, and -0.158 % at slow, 125 C, low-power; signoff sim
 stability at tt, fast speed and slow, low-power (--samples 0) met every row, pm_int2 63.4 and 74.5 deg.
 The whole chain on that cell with the kit's DAC control gates (signoff sim chain --samples 0, schematic,
