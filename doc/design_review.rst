@@ -184,8 +184,10 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
      - The OTA's pmos mirror runs at half its density at l = 4 and its pmos cascodes are four times as
        wide, with their replica at 17 times the cascodes' density, in every use of the cell. The window
        at 1.62 V, 125 C, low passives widened from 0.49 to 0.94 V to 0.48 to 1.15 V (ss) and from 0.45 to
-       0.94 V to 0.45 to 1.14 V (ff). The gain error there is -0.26 and -0.28 %, still short of 0.25 %,
-       and the low-power gain error grew to -0.27 % (tt) and -0.38 % (slow, -40 C).
+       0.94 V to 0.45 to 1.14 V (ff). That left the gain error there at -0.26 and -0.28 % and the
+       low-power gain error at -0.27 % (tt) and -0.38 % (slow, -40 C). The speed now reaches the OTA: at
+       low-power its pmos replica is four times as long, and the pmos cascodes are 280/1.75 with sinks
+       74/2, so the gain error is -0.16 to -0.22 % at every point measured.
      - the settle bench's preamp gain error at both 1.62 V, 125 C crossings, at slow 125 C and at slow,
        -40 C, low-power; the chain at both crossings, both speeds (make crossings); stability rows.
    * - W3
@@ -202,9 +204,11 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
        kit flops carry no junction areas, so their nodes' charge is under ngspice's charge tolerance.
      - serious
      - The clock generator's seven flops are its own static master-slave flop, every device with its
-       junction areas (3 to 4 fF a storage node). chgtol = 1e-16 also removes the restart, at 2.2 times
-       the CPU, and was not taken. With the core at 4 and 40 uA and the wider OTA the chain restarted at
-       slow again, so the case is still open.
+       junction areas, and a 12 fF MIM plate on each master and slave node, so a state holds about 20 fC,
+       twice ngspice's charge tolerance (junctions alone, 3 to 4 fF, held on the last core and not on the
+       4 and 40 uA one). A pfet on rn clears each slave's plate directly, and rst_n is an input of rstb's
+       gate, so rstb is low whenever rst_n is. chgtol = 1e-16 also removes the restart, at 2.2 times the
+       CPU, and was not taken.
      - chain_corners at slow, fast speed on the CI deck and on the same deck with its stop moved by 3 ns;
        every chain point in CI; chain_timepoints.
    * - W6

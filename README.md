@@ -54,69 +54,75 @@ signoff/sonde.toml simulates that extraction in every bench, so the ratio and re
 
 ## Results
 
-All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 3429a76, empty HOME,
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit f1c9461, empty HOME,
 CI=true, eight cores): `signoff run` whole on signoff/sensor_core.toml, then on signoff/sonde.toml. Every
 block is on transistors with junction areas; the sensor core is its drawn layout, extracted with
 capacitance only, and every other block is schematic with estimated wire loads. Options: Gear
 integration, klu, ngspice's default tolerances, one thread a run. signoff/sensor_core.toml printed
 SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both speeds, core_i2 at tt, its planted
-layout fault caught). signoff/sonde.toml printed SIGNOFF FAIL: chain_corners gave no figure at slow, both
-speeds, because the chain restarted itself there (below), and that row was not on the pending list in
-that run. It was put on the list afterwards, with commits that change only signoff/pending and the
-documents, and CI was not run again. Every other failure was on the list. CI took 3255 s of wall time,
-past the 45 minutes aimed at.
+layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: every row that failed is on the pending
+list (chain_timepoints, and the rows of the model, the decimator and its flow, not built yet). CI took
+2997 s of wall time, past the 45 minutes aimed at (below).
 
 ### The whole chain
 
 Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
-weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us.
+weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us. Every run had one rstb release
+and no comparator decision against the sign of an int2 output over 5 mV.
 
 | Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital budget) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | 0.117 | 0.4152 / 0.4163 | 46.82 | 284.4 + 10 | 254.2 | 2299 |
-| tt, 1.8 V, 27 C | fast | 0.132 | 0.5352 / 0.5366 | 60.35 | 344.1 + 10 | 189.5 | 1250 |
-| tt, 1.8 V, 125 C | fast | 0.166 | 0.7115 / 0.7132 | 80.21 | 426.0 + 10 | 187.1 | 1225 |
-| tt, 1.8 V, -40 C | low-power | 0.172 | 0.4146 / 0.4163 | 46.82 | 128.5 + 3 | 265.1 | 2098 |
-| tt, 1.8 V, 27 C | low-power | 0.205 | 0.5345 / 0.5366 | 60.35 | 143.4 + 3 | 200.8 | 1179 |
-| tt, 1.8 V, 125 C | low-power | 0.226 | 0.7109 / 0.7132 | 80.21 | 165.1 + 3 | 200.7 | 1190 |
-| slow (ss, 1.62 V, -40 C) | fast | no figure: rstb rose again at 335.5 us | | | | 184.5 | 1186 |
-| slow (ss, 1.62 V, -40 C) | low-power | no figure: rstb rose again at 410.0 and 694.0 us | | | | 195.7 | 1110 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.166 | 0.7118 / 0.7135 | 80.25 | 588.2 + 10 | 189.1 | 1117 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.209 | 0.7114 / 0.7135 | 80.25 | 230.7 + 3 | 200.3 | 1053 |
+| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 10 | 251.2 | 2196 |
+| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 10 | 187.3 | 1190 |
+| tt, 1.8 V, 125 C | fast | 0.123 | 0.7120 / 0.7132 | 80.21 | 427.3 + 10 | 187.4 | 1023 |
+| tt, 1.8 V, -40 C | low-power | 0.099 | 0.4153 / 0.4163 | 46.82 | 129.0 + 3 | 260.3 | 2052 |
+| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 144.0 + 3 | 204.2 | 1078 |
+| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 165.9 + 3 | 197.7 | 1001 |
+| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 230.9 + 10 | 184.6 | 1239 |
+| slow (ss, 1.62 V, -40 C) | low-power | 0.088 | 0.4155 / 0.4164 | 46.83 | 105.6 + 3 | 195.4 | 1198 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 591.1 + 10 | 189.0 | 1200 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 232.4 + 3 | 200.5 | 1121 |
 
-- function_tt is met at all six points (0.117 to 0.226 %FS), one rstb release in each run.
-- chain_corners is met at four of six points; at slow the chain restarted itself at both speeds
-  (signoff/pending). On the previous core and OTA, with the same clock generator, both slow points had
-  one release (0.072 and 0.159 %FS, doc/design-notes.md).
-- supply_fast (354.1 uA) and supply_lp (146.4 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
-- chain_timepoints is missed at tt, low-power (200.8) and fast, low-power (200.3), with no figure at slow.
+- function_tt is met at all six points (0.099 to 0.142 %FS).
+- chain_corners is met at all six points (0.088 to 0.126 %FS), slow included: the clock generator's
+  flops now carry a 12 fF plate on each storage node, and no flop fell in any run (doc/design-notes.md).
+- supply_fast (354.9 uA) and supply_lp (147.0 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
+- chain_timepoints is missed at tt, low-power (204.2) and fast, low-power (200.5); met at slow (184.6 and
+  195.4) and at fast speed everywhere (signoff/pending).
 
 ### The other benches
 
 | Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
 |---|---|---|---|---|
-| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.095, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.913 to 10.095 | 9.8 to 10.2 | 0.087 | 2 to 7, 160 |
-| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, both speeds; 0.148 to 0.161 C | 0.5 C | 0.34 C | 19 to 26, 6 |
-| pm_loop (stability.sp) | 61.6 deg at fast, fast speed; 61.6 to 77.2 | 55 deg | 6.6 deg | 125 to 181, 6 |
-| pm_preamp, pm_int1, pm_int2 (worse phase) | 76.4, 65.2 and 59.4 deg, all at fast, fast speed | 55 deg | 4.4 deg | (same runs) |
+| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.101, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.911 to 10.101 | 9.8 to 10.2 | 0.099 | 2 to 8, 160 |
+| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, low-power; 0.147 to 0.161 C | 0.5 C | 0.34 C | 21 to 33, 6 |
+| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.7 | 55 deg | 6.1 deg | 134 to 228, 6 |
+| pm_preamp, pm_int1, pm_int2 (worse phase) | 73.6, 63.6 and 58.1 deg, all at fast, fast speed | 55 deg | 3.1 deg | (same runs) |
 | pm_bias (the core current's loop) | 73.7 deg at slow, low-power | 55 deg | 18.7 deg | (same runs) |
-| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 0.34, 2.10, 5.11 (slow, low-power), 2.86 and 0.011 mV | 10 mV | 4.9 mV | (same runs) |
-| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 50.05 us at slow, low-power; 11 to 50.05 us | 100 us | 50 us | 390 to 722, 6 |
-| rstb_in_reset (startup bench, from 0.8 V of supply) | 28.6 mV at slow, fast speed | 250 mV | 221 mV | (same runs) |
-| settling (settle.sp, slow, 125 C) | 1.5e-5 % at low-power, 0 at fast speed | 0.05 % | all | 129 to 146, 2 |
+| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 2.08, 1.81, 7.14 (fast, low-power), 5.69 and 0.0092 mV | 10 mV | 2.9 mV | (same runs) |
+| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 56.65 us at slow, low-power; 18.3 to 56.65 us | 100 us | 43 us | 331 to 554, 6 |
+| rstb_in_reset (startup bench, from 0.8 V of supply) | 17.0 mV at slow, low-power; 0.012 to 17.0 mV | 250 mV | 233 mV | (same runs) |
+| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 109 to 122, 2 |
 | core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
-| core_i2 (the same, tt) | 40.53 uA (40.49 to 40.53) | 36 to 44 uA | 3.5 uA | seconds |
+| core_i2 (the same, tt) | 40.50 uA | 36 to 44 uA | 3.5 uA | seconds |
 
-The chain runs take most of CI: 12 runs (signoff runs tt, 27 C once for each of its two chain rows) of
-1053 to 2299 s of transient CPU each, the tt, -40 C runs the longest. Both planted faults were caught in
-that run: the sensor loop's compensation at a tenth of its width fails pm_loop, and M1's gate taken to
-the g2 track fails LVS.
+The preamplifier's gain error is inside the architecture's 0.25 % at every point measured: -0.16 to
+-0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C, low-power, and both
+1.62 V, 125 C crossings, schematic with the drawn core extracted; doc/design-notes.md).
+
+CI's time: the 12 chain runs (signoff runs tt, 27 C once for each of its two chain rows) took 1001 to
+2196 s of transient CPU each. The two tt, -40 C runs (2052 and 2196 s, 251 and 260 timepoints a period
+against 187 to 204 at 27 C) start first and finish last, and the planted fault's stability run (223 s)
+follows all the rest, so the wall time is 2997 s, 50 minutes against the 45 aimed at. A change of the DAC
+control decode that cut the -40 C runs by 5 % was tried and taken out (doc/design-notes.md). Both planted
+faults were caught in that run: the sensor loop's compensation at a tenth of its width fails pm_loop, and
+M1's gate taken to the g2 track fails LVS.
 
 Other figures:
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Crossings (ff at 1.62 V, 125 C; passives against transistors), every bench and the chain at both 1.62 V, 125 C points | every row met; the chain at 0.217 to 0.253 %FS there (0.726 at ss, 1.62 V, 125 C, low passives before the OTA's swing change): doc/crossings.md | `make crossings` on commit 6e241ee | schematic, drawn core extracted |
+| Crossings (ff at 1.62 V, 125 C; passives against transistors), every bench and the chain at both 1.62 V, 125 C points | every row met; the chain at 0.217 to 0.259 %FS there with the plated flops (signoff sim chain on d4a81a7, before the OTA's speed switch); preamp gain error -0.213 and -0.217 % on the final OTA: doc/crossings.md | `make crossings` on commit 6e241ee, then the runs named in doc/crossings.md | schematic, drawn core extracted |
 | Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 (the previous core) | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 

@@ -28,8 +28,8 @@ has been run so far, and says so where nothing has.
 | V6 preamp gain at swing | the preamp's gain error at -40 and 125 C | Settle bench (signoff sim settle, schematic): -0.158 % at tt, -40 C and -0.187 % at tt, 125 C, fast speed; -0.303 % at slow, 125 C (was -0.84); -0.23 % at tt, 27 C, low-power (was -0.15); about -1 % at 1.62 V, 125 C at the crossings (doc/crossings.md). |
 | V7 documents | README and doc/ | One folder, doc/. Each figure in the README names its run. |
 | W1, P3 core below the specification's currents | core bench (I1, I2), project row core_i2; ratio row at slow; residual row | CI run on 3429a76 (drawn core extracted): I2 40.49 to 40.53 uA at tt (core_i2, 36 to 44), I1 4.05 uA; 12 pnp units a side; ratio 3 sigma bounds 9.913 to 10.095 over the four slow points, 40 seeds each; residual 0.148 to 0.161 C at every corner and both speeds (0.459 C before). |
-| W2, P2 preamp swing at 1.62 V, 125 C | settle bench's preamp gain error at the crossings; the chain at both 1.62 V, 125 C points, both speeds (make crossings) | make crossings on 6e241ee (schematic, drawn core extracted): gain error -0.275 % at ff, 1.62 V, 125 C and -0.261 % at ss, 1.62 V, 125 C, low passives (was -1.04 and -0.95 %), still short of 0.25 % (signoff/pending, preamp_gain_budget); the chain there 0.228 and 0.217 %FS at fast speed (0.726 before), 0.253 and 0.241 %FS at low-power, one release each. The low-power gain error grew to -0.27 % at tt and -0.38 % at slow, -40 C (signoff sim settle at each point, schematic, drawn core extracted). |
-| W3 rstb rising with rst_n low | asynchronous clear of the reset synchroniser; startup bench's rstb_in_reset_mv and project row rstb_in_reset; function_tt | CI run on 3429a76: rstb_in_reset 0.018 to 28.6 mV at every corner and speed (limit 250); function_tt met at all six points with one release each, 0.117 %FS at tt, -40 C, fast speed, the point that failed before. |
-| W4 chain restarting itself at slow | the clock generator's own flops with junction areas; chain_corners at slow on the CI deck and on it with its stop moved | Previous core and OTA, own flops (signoff sim chain and a hand run of its deck): one release on both decks, 62699 and 62739 timepoints, 0.0722 %FS each, and 0.159 %FS at slow, low-power. CI run on 3429a76, with the core at 4 and 40 uA and the wider OTA: the chain restarted at slow at both speeds (335.5 us; 410.0 and 694.0 us), so chain_corners at slow stays in signoff/pending; fast and tt met. |
+| W2, P2 preamp swing at 1.62 V, 125 C | settle bench's preamp gain error at the crossings and at low-power; the chain at both 1.62 V, 125 C points, both speeds | The OTA's half-density pmos mirror widened the window at ss, 1.62 V, 125 C, low passives from 0.49-0.94 V to 0.48-1.15 V (make crossings on 6e241ee: gain error -0.275 and -0.261 %, was -1.04 and -0.95). Its speed switch, longer pmos cascodes and wider sinks then gave -0.213 % (ff) and -0.217 % (ss) there, and -0.16 to -0.20 % at tt and slow at both speeds (signoff sim settle, schematic, drawn core extracted): inside the 0.25 % budget at every point measured. The chain at both crossings, both speeds, with the plated flops: 0.217 to 0.259 %FS, one release each (signoff sim chain on d4a81a7, before the speed switch). |
+| W3 rstb rising with rst_n low | asynchronous clear of the reset synchroniser, and rst_n as an input of rstb's gate; startup bench's rstb_in_reset_mv and project row rstb_in_reset; function_tt | CI run on f1c9461: rstb_in_reset 0.012 to 17.0 mV at every corner and speed (limit 250); function_tt met at all six points with one release each (0.099 to 0.142 %FS). The CI run on 3429a76 gave 0.018 to 28.6 mV and function_tt met too. |
+| W4 chain restarting itself at slow | the clock generator's own flops with junction areas and a 12 fF plate on each storage node, rst_n in rstb's gate; chain_corners at slow on the CI deck and on it with its stop moved; every chain point | Hand runs on d4a81a7 (signoff sim chain, --samples 0): one release at all 10 CI points and at the four 1.62 V, 125 C crossing points; the slow, fast speed CI deck and the same deck with its stop moved by 3 ns each gave 0.1185 %FS (62594 and 62634 timepoints, 1163 and 1158 s). CI run on a clean clone of f1c9461: chain_corners met at all six points, slow 0.110 and 0.088 %FS, one release in each of the 12 runs; rstb_in_reset 0.012 to 17.0 mV. |
 | W5, P1 loop leaving its range at ff, 1.62 V, 125 C | gate_cm_mv from the ratio and core benches; ratio row; pm_bias and op_mismatch_bias rows; startup row | Drawn core extracted: gates at 398 to 400 mV (slow, core bench), 1058 to 1060 mV (fast), 729 mV (ff, 1.62 V, 125 C, make crossings; 176 before, ratio 10.000, was 9.843), 588 mV (ss, 1.62 V, 125 C, low passives, signoff sim ratio on 6e241ee); slow, 125 C seeds 568 to 669 mV (CI). CI run on 3429a76: pm_bias 73.7 to 76.5 deg, op_mismatch_bias under 0.011 mV, startup 11 to 50.05 us. |
-| W6 CI time | chain reset released at 40 us; the README's bench table with each bench's time | CI run on 3429a76: 3255 s, past the 45 minutes aimed at; the 12 chain runs took 1053 to 2299 s of transient CPU each, the tt, -40 C ones the longest. |
+| W6 CI time | chain reset released at 40 us; the README's bench table with each bench's time | CI run on f1c9461: 2997 s, past the 45 minutes aimed at; the 12 chain runs took 1001 to 2196 s of transient CPU each, the tt, -40 C ones (251 and 260 timepoints a period) the longest, and the planted fault's run (223 s) comes last. A DAC decode that cut the -40 C runs by 5 % was tried and not kept (it took slow, low-power over 200 timepoints a period). |
