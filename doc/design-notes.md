@@ -431,10 +431,11 @@ with the old sinks and the speed switch). This is still open. The output common 
 run of the settle deck at the crossings) is 0.799 V at ff, 1.62 V, 125 C, against 0.799 V before.
 At ss, 1.62 V, 125 C it read 0.801 V with the 72 um sinks, and was not run again with 74 um.
 
-On the final cell (74 um sinks, commit 899b7c8 and its parent), signoff sim settle at tt, 27 C gave
--0.176 % at fast speed and -0.166 % at low-power, and -0.158 % at slow, 125 C, low-power; signoff sim
-stability at tt, fast speed and slow, low-power (--samples 0) met every row, pm_int2 63.4 and 74.5 deg.
-The whole chain on that cell with the kit's DAC control gates (signoff sim chain --samples 0, schematic,
+On the final cell (74 um sinks), with the one-gate DAC decode of the last section in the modulator
+(commit ef8ae9d), signoff sim settle at tt, 27 C gave -0.176 % at fast speed and -0.166 % at low-power,
+and -0.158 % at slow, 125 C, low-power; signoff sim stability at tt, fast speed and slow, low-power
+(--samples 0) met every row, pm_int2 63.4 and 74.5 deg. Those were not run again after the decode was
+taken out. The whole chain on that cell with the kit's DAC control gates (commit 899b7c8) (signoff sim chain --samples 0, schematic,
 drawn core extracted, one rstb release each, no wrong comparator decision): slow, -40 C 0.110 %FS at fast
 speed (184.6 timepoints a period) and 0.088 %FS at low-power (195.4); tt, 27 C, low-power 0.126 %FS
 (204.2), against 0.119, 0.167 and 0.199 %FS on the OTA before. With the one-gate DAC decode of the last
