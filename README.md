@@ -85,7 +85,7 @@ and no comparator decision against the sign of an int2 output over 5 mV.
 
 - function_tt is met at all six points (0.099 to 0.142 %FS).
 - chain_corners is met at all six points (0.088 to 0.126 %FS), slow included: the clock generator's
-  flops now carry a 12 fF plate on each storage node, and no flop fell in any run (doc/design-notes.md).
+  flops now carry a 12 fF plate on each storage node, and no run restarted (doc/design-notes.md).
 - supply_fast (354.9 uA) and supply_lp (147.0 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
 - chain_timepoints is missed at tt, low-power (204.2) and fast, low-power (200.5); met at slow (184.6 and
   195.4) and at fast speed everywhere (signoff/pending).
