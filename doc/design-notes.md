@@ -750,3 +750,43 @@ sim chain --corner slow --at speed=0 --at temp=-40 --samples 0, commit ef8ae9d),
 chain_timepoints, which that point met before; without it, 195.4 on the same OTA. The decode is not in the modulator, which keeps the kit's
 a21oi_1 and inv_2 gates; the tt, -40 C runs still take about 255 to 266 timepoints a period and the most
 CPU of CI.
+
+## CI over 45 minutes: where the time goes, and three things that did not cut it (open)
+
+The CI run of f1c9461 took 2997 s. Read from the run folders' file times, signoff's 202 runs of
+signoff/sonde.toml added up to 20254 s of wall time on eight cores (2532 s if packed perfectly): chain
+15521, startup 2619, stability 1083, ratio 633, settle 232, residual 166. The stage took 2728 s, and the
+planted fault's six stability runs 223 s after it. signoff starts runs in the order of the locked rows, so
+the startup runs (330 to 554 s) start last, after the chain's second wave, and finish last. signoff also
+runs the chain at tt, 27 C twice at each speed (once for chain_corners, once for function_tt's 27 C; the
+two decks are the same), some 2200 s of the 15521.
+
+Every clocked bench pays the clock generator's edges. The clock generator alone (hand deck of the clock
+generator with 100 fF a phase, tt, 1.8 V, counted from 20 to 30 us) takes 173 timepoints a period at
+27 C and 219 at -40 C, of the chain's 190 and 255: the extra points at -40 C are the four late phase
+events (the late copy falling some 8 ns after each clock edge, the other phase rising some 17 ns after),
+which at -40 C the solver crosses in steps of about 25 ps and at 27 C in steps of 60 to 300 ps. The
+Newton iterations a timepoint are 7.0 at -40 C against 4.2 at 27 C; 24 % of the timepoints are rejected
+at both.
+
+Tried, each counted on that deck (timepoints a period at -40 C / 27 C; Newton iterations over 30 us):
+- the late phase drivers at a quarter width: 238 / 186;
+- 10 fF on each node of the late cascade (x1, u1, v1, y2, u2, v2): 237 / 174; both: 235 / 195;
+- the delay stages' long devices shorter (nfet l 8 to 4: 220, iterations -11 %; pfet l 4 to 2: 207,
+  -18 %; both: 190 / 183, iterations -31 % at -40 C and +6 % at 27 C; every length 1 with plates seven
+  times larger: 220 / 192). The shorter ones also halve the delay that sets non-overlap, and the counts
+  move with every change of timing, as the chain's restarts did: none was taken.
+- solver settings, not taken: itl4 from 3 to 40 changed nothing (the rejected steps are the truncation
+  test's, not Newton's); gmin 1e-11 and 1e-10, nothing; trtol 14 cut the deck to 152 / 124 and the whole
+  chain at tt, 27 C, fast speed to 130 timepoints a period, with the same density to six digits
+  (0.535429) and about 15 % less CPU, but it loosens the truncation test of every run, and the same chain
+  at -40 C was stopped unfinished after 30 minutes of CPU, so its saving there was not measured; device
+  bypass (bypass = 1) cut the deck's load time by 27 % with the same counts, but on the whole chain
+  (signoff sim chain on 3d34cf6 with it in [spice]) the density error at tt, 27 C rose from 0.114 to
+  0.154 %FS at fast speed and from 0.126 to 0.167 %FS at low-power, fast, low-power from 0.125 to 0.172
+  %FS, and the emitters' settling residue from 1.7 to 55.9 uV: bypass holds a device's currents while its
+  voltages move less than the tolerance, which a microvolt settle needs. Neither is in [spice].
+
+What would cut CI's time is fewer timepoints at each edge of the clock generator at every temperature, or
+fewer devices switching with it (its 7 flops are 189 of the chain's 694 MOSFETs); the model bench's
+chain runs to come, six of them, need that room too.
