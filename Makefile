@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup convert layout test pytest signoff lock clean crossings offset-mismatch
+.PHONY: setup convert layout test pytest signoff lock clean crossings offset-mismatch datasheet
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,6 +46,12 @@ signoff: $(PY) layout
 	exit $$status
 
 test: pytest signoff
+
+# the datasheet's characteristics table and plots, from the last `make signoff` (build/signoff/sonde);
+# RUN names that run in the datasheet, for example RUN="CI run of commit abc1234"
+datasheet: $(PY)
+	test -n "$(RUN)" || (echo 'give RUN="the run that made build/signoff/sonde"'; exit 1)
+	$(PY) doc/datasheet.py build/signoff/sonde "$(RUN)"
 
 # each block's shortest bench once at each crossing of the specification's ranges, fast speed, nominal
 # devices; slow and cold is the slow corner itself. doc/crossings.md records the results.
