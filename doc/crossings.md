@@ -73,9 +73,29 @@ gain error of -0.213 % at fast_low_supply (a hand run of signoff's settle deck) 
 --at temp=125 --samples 0), both on the final OTA, schematic with the drawn core extracted. Neither the
 chain nor the other benches were run at the crossings on that OTA.
 
+The benches (not the chain) again on commit 29f266a, with the plated flops and the OTA's speed switch
+(signoff sim benches/crossings.toml BENCH --corner C --at speed=1 --samples 0, for ratio, settle,
+stability and startup at each crossing; schematic, drawn core extracted). Every row was met:
+
+| Figure (limit) | fast_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|
+| ratio (9.8 to 10.2) | 10.000 | 10.000 | 10.000 |
+| I1, I2 (uA) | 4.55, 45.5 | 4.80, 48.0 | 3.41, 34.1 |
+| sensor gate common mode (mV) | 729 | 381 | 1099 |
+| tail headroom over vdsat (mV) | 176 | 93 | 222 |
+| int1 settling error, % (0.05) | 6.3e-5 | 0 | 6.3e-5 |
+| preamp gain error at 125 C, % | -0.213 | -0.217 | -0.153 |
+| pm_loop, deg (55) | 63.0 | 66.5 | 69.0 |
+| pm_preamp, pm_int1, pm_int2, deg (55) | 72.4, 64.5, 58.3 | 73.1, 71.3, 62.6 | 82.4, 67.8, 61.9 |
+| pm_bias, deg (55) | 77.3 | 74.4 | 77.6 |
+| cm_mismatch loop, preamp, int1, int2, mV (10) | 0.19, 0.74, 4.2, 3.7 | 0.81, 0.57, 0.92, 1.5 | 0.84, 7.6, 5.4, 2.5 |
+| startup, us (100) | 21.1 | 32.8 | 15.8 |
+| rstb_in_reset, mV (250) | 0.012 | 7.2 | 0.016 |
+
 ## What misses
 
 Nothing at the crossings misses a row. The preamplifier's gain error at 1.62 V and 125 C is -0.213 and
 -0.217 % on the final OTA, inside the 0.25 % that the architecture budgets (-0.275 and -0.261 % in the
 table above, on the OTA before). The tail's headroom over its vdsat at ss, 1.62 V, -40 C with low
-passives is 98 mV, 2 mV short of the architecture's 100 mV; the ratio there is 10.000.
+passives is 93 mV on 29f266a (98 mV before), 7 mV short of the architecture's 100 mV; the ratio there is
+10.000. cm_mismatch_preamp at ff, 1.98 V, 125 C with high passives reads 7.6 mV, the closest to its 10 mV.
