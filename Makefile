@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup convert layout test pytest signoff lock clean crossings offset-mismatch
+.PHONY: setup convert layout test pytest signoff lock clean crossings offset-mismatch decimator-cases decimator-logic decimator-flow
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,6 +34,18 @@ layout:
 	grep '^sensor_core:' build/layout.log
 	test -f build/layout/sensor_core.gds || (tail -20 build/layout.log; exit 1)
 	$(PYTHON_EXE) layout/plot.py build/layout/sensor_core.gds doc/sensor_core.png
+
+# the decimator: the logic bench's cases from the model, its logic bench, and its flow with a plot of
+# the routed layout
+decimator-cases: $(PY)
+	$(PY) benches/logic_cases.py
+
+decimator-logic:
+	signoff sim $(CONFIG) logic
+
+decimator-flow:
+	signoff sim $(CONFIG) flow
+	$(PYTHON_EXE) layout/plot.py build/flow/results/sky130hd/sonde_digital/base/6_final.gds doc/sonde_digital.png 500 500
 
 pytest: $(PY)
 	$(PY) -m pytest -v

@@ -1,4 +1,4 @@
-"""Sensor core layout plot."""
+"""Layout plot of a GDS file: the sensor core, or the routed decimator."""
 
 import sys
 
@@ -18,7 +18,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png):
+def main(gds, png, width=1000, height=800):
     print(f"plot: reading {gds}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -43,11 +43,11 @@ def main(gds, png):
 
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1000, 800)
+    view.save_image(png, width, height)
     print(f"plot: wrote {png}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot.py LAYOUT.gds PLOT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: plot.py LAYOUT.gds PLOT.png [WIDTH HEIGHT]")
+    main(sys.argv[1], sys.argv[2], *(int(size) for size in sys.argv[3:]))
