@@ -58,7 +58,8 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
      - serious
      - speed is synchronised once (spd). Its change pulls rstb low for 4 cycles, clears the integrators and
        restarts the decimator, which holds valid low for three conversions.
-     - startup bench: speed-toggle case. The decimator's case is not built yet (listed in signoff/pending).
+     - startup bench: speed-toggle case. logic bench: the restarts case (R 1024 to 2048 and back, each
+       restart 4 cycles of rstb, one restart before the third conversion, one asynchronous reset).
    * - R7
      - The ratio budget was worked at 27 C, but the row is judged at -40 C, where I2 R2 falls.
      - serious
@@ -86,7 +87,8 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
        the asynchronous speed pin and could miss a restart.
      - serious
      - sonde has spd and rstb as outputs, and sonde_digital takes its spd and rst_n from them.
-     - cells/sonde.spice ports; the chain bench loads both pins. The decimator's side is not built yet.
+     - cells/sonde.spice ports; the chain bench loads both pins. The logic bench drives the decimator's
+       spd and rst_n as those pins change.
    * - S2
      - The integrators' phase margin was judged only while integrating, but the holding phase has a higher
        feedback factor and a lighter load, and the comparator decides in it.

@@ -5,7 +5,7 @@ sonde-delta is a die-temperature-to-digital IP for SKY130 that works from 1.62 t
 equalising the drops across a 10:1 res_high_po degeneration pair in the PMOS sources. A correlated
 double-sampling preamplifier gains their PTAT dVbe by 8, and a second-order switched-capacitor
 delta-sigma modulator balances 8 dVbe against the bench's 0.9 V reference, so the bitstream density is
-mu = 8 dVbe / Vref. A sinc3 decimator is to turn the bitstream into a code linear in absolute temperature.
+mu = 8 dVbe / Vref. A sinc3 decimator turns the bitstream into a code linear in absolute temperature.
 
 ```
         clk, rst_n, speed -> clkgen -> ph1 ph2 ph1a ph2a (and complements), lat, rstb, spd
@@ -27,10 +27,20 @@ mu = 8 dVbe / Vref. A sinc3 decimator is to turn the bitstream into a code linea
 | preamp | cells/preamp.spice | vdd vss inp inn outp outn vcm ib spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab rstb |
 | modulator | cells/modulator.spice | vdd vss inp inn vref vcm ib1 ib2 spd ph1 ph1b ph2 ph2b ph1a ph1ab ph2a ph2ab lat rstb bs |
 | sonde | cells/sonde.spice | vdd vss clk vref speed rst_n bs e1 e2 spd rstb |
+| sonde_digital | rtl/sonde_digital.sv | clk rst_n spd bs code[23:0] valid |
 
 sonde outputs the synchronised speed (spd) and the restart (rstb). The decimator must take its speed and
 its reset from these two pins, never from the asynchronous speed and rst_n pins, so that a speed change
 always restarts it on the same clock edge as the analog blocks.
+
+## Decimator
+
+sonde_digital (rtl/sonde_digital.sv) is a sinc3 decimator in SystemVerilog that gives code = mu x 2^24
+once a conversion, with R = 1024 at the fast speed and 2048 at low-power, and a one-clock valid strobe
+from the third conversion after each restart. doc/decimator.md is its datasheet. Its bit-true reference
+is model/sonde/sinc3.py. benches/logic_cases.py runs the behavioural loop at fixed inputs and seeds and
+writes the bitstreams and reference codes into tests/cases/, which the logic bench reads. The flow bench
+(flow/flow.py) takes it through the kit's stock OpenROAD flow on sky130hd, one core, in about 7 minutes.
 
 ## Layout
 
@@ -90,6 +100,23 @@ and no comparator decision against the sign of an int2 output over 5 mV.
 - chain_timepoints is missed at tt, low-power (204.2) and fast, low-power (200.5); met at slow (184.6 and
   195.4) and at fast speed everywhere (signoff/pending).
 
+### The decimator
+
+From `signoff sim signoff/sonde.toml logic` (RTL in Icarus) and `signoff sim signoff/sonde.toml flow`
+(routed netlist), both on this commit:
+
+| Row (bench) | Figure | Limit | CPU |
+|---|---|---|---|
+| logic_bench (logic) | 0 failed of 54 codes over 12 cases, both speeds, restarts | 0 | 4 s |
+| logic_reset (logic) | 0 unknown outputs after reset | 0 | (same run) |
+| flow_violations (flow) | 0 | 0 | 457 s |
+| setup_slow, hold_slow (flow, ss, 1.60 V, 100 C, 5 % derate) | 362.3 and 0.607 ns | 0 | (same run) |
+| setup_fast, hold_fast (flow, ff, 1.95 V, -40 C, 5 % derate) | 381.4 and 0.188 ns | 0 | (same run) |
+
+The routed decimator has 1495 cells after synthesis (242 flops), 17405 um2 of placed cells in a core of
+34543 um2, and draws 6.44 uA at 1 MHz and 1.64 uA at 250 kHz (typical, 1.8 V, zero-delay switching on the
+model bitstream), against the budget's 10 and 3 uA. The supply rows above still add the budget.
+
 ### The other benches
 
 | Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
@@ -135,6 +162,15 @@ Run one conversion of the whole chain at tt, 27 C, fast speed. It prints the den
 it reads, and writes doc/chain_tt_fast.png with the integrators and the bitstream:
 
     make convert
+
+Run the decimator's logic bench (about 5 s) or its flow (about 7 minutes on one core):
+
+    signoff sim signoff/sonde.toml logic
+    signoff sim signoff/sonde.toml flow
+
+Regenerate the logic bench's cases after a change of the model:
+
+    python3 benches/logic_cases.py
 
 Run the tests (pytest, then the core's layout, then `signoff run` whole on signoff/sensor_core.toml and
 signoff/sonde.toml):

@@ -750,3 +750,31 @@ sim chain --corner slow --at speed=0 --at temp=-40 --samples 0, commit ef8ae9d),
 chain_timepoints, which that point met before; without it, 195.4 on the same OTA. The decode is not in the modulator, which keeps the kit's
 a21oi_1 and inv_2 gates; the tt, -40 C runs still take about 255 to 266 timepoints a period and the most
 CPU of CI.
+
+## Decimator over its current budget at the first routing
+
+The first routed decimator drew 14.8 uA at 1 MHz and 3.7 uA at 250 kHz (typical, 1.8 V), against the
+architecture's 10 and 3 uA. Every one of its 242 flops took every clock edge, and the clock tree held 39
+clkbuf_16: flops and clock tree made 80 % of the power, and the combs' subtractors followed the third
+integrator on every clock though their result is taken once a conversion. The comb delays, the code and
+the conversion count (128 flops) now take a clock gated by the kit's dlclkp through the flow's
+OPENROAD_CLKGATE map, with their enable multiplexers removed, the combs' input is forced to zero
+between conversions, and the clock tree is built from clkbuf_2 and clkbuf_4 in clusters of up to 30 sinks.
+The current is now 6.44 uA fast and 1.64 uA low-power (python3 flow/flow.py, routed netlist, typical
+Liberty, switching from a zero-delay run on the model bitstream for mu = 0.5294). A run with the gate
+alone gave 10.1 uA fast and 2.6 uA low-power.
+
+## Power report annotated only the ports
+
+The first power report from a gate-level run's VCD annotated 29 pins, the ports, and took the flow's
+default activity everywhere else, which gave 70 uA. OpenROAD's read_vcd annotates instance pins, and a
+VCD of the netlist's own scope holds only nets. The routed netlist's run now dumps two levels, the cells'
+pins included, and 5845 pins are annotated.
+
+## Integrator clearing is invisible in the codes
+
+A copy of the decimator whose first integrator restarts at 1 in place of 0 passed every comparison of the
+logic bench. Any start value of the integrators adds at most a quadratic in time to the third integrator,
+and the three combs' third difference removes it, so from the third conversion on the codes are the same.
+Only the reset test sees a missing clear, as an unknown output from the third conversion on. The planted
+logic fault is therefore a comb taken one clock late, which moves every code.
