@@ -1,9 +1,4 @@
-"""Logic bench: the decimator against the model's codes, and its reset test, both in Icarus.
-
-Prints failures (failed comparisons over every case) and reset_unknowns (samples with an unknown output
-after reset). Exits non-zero when a tool, a case file or a simulation's summary is missing, or a case file
-is garbled: a check that can't run fails.
-"""
+"""Logic bench: the decimator against the model's codes, and its reset test."""
 
 import os
 import re
@@ -32,6 +27,7 @@ CASE_LINE = re.compile(r"^case (\S+): segments (\d+), clocks (\d+), codes compar
 RESET_LINE = re.compile(r"^reset test: samples (\d+), valid codes (\d+), unknown outputs (\d+)$", re.M)
 
 
+# A check that can't run fails: a missing tool, a missing or garbled case, or a run without its summary.
 def stop(message):
     print(f"logic bench cannot run: {message}", flush=True)
     sys.exit(1)

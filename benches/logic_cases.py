@@ -1,16 +1,4 @@
-"""Model bitstreams and their sinc3 codes for the decimator's logic bench.
-
-Each case is one or more segments, each a run of the modulator from a restart at one speed.
-A segment ends at a speed change (spd and rstb change on one rising clock edge, rstb low for 4 cycles),
-at an asynchronous reset (rst_n falls in mid-cycle), or at the end of the case. File format, one item a
-line after the comment lines:
-
-    segment SPEED BITS ONES CODES END      (END is speed, reset or end)
-    16 hex digits a line, 64 bits, the first bit in the most significant place, the last line padded with 0
-    one decimal code a line, CODES lines
-
-Run from the project's root: python3 benches/logic_cases.py
-"""
+"""Model bitstreams and reference codes for the decimator's logic bench."""
 
 import os
 import sys
@@ -31,6 +19,9 @@ WORD_BITS = 64
 ENDS = ("speed", "reset", "end")
 FAST, LOW_POWER = 1, 0
 
+# A case is one or more segments, each a run of the modulator from a restart at one speed. A segment ends
+# at a speed change (spd and rstb change on one rising edge, rstb low for 4 cycles), at an asynchronous
+# reset (rst_n falls in mid-cycle) or at the end of the case.
 # segment: (speed, mu or "ones" or "zeros", bits, how it ends)
 R_FAST, R_LP = sinc3.RATIOS[FAST], sinc3.RATIOS[LOW_POWER]
 CASES = {}
@@ -80,6 +71,9 @@ def build(name):
     return segments
 
 
+# After the comment lines, each segment is a line "segment SPEED BITS ONES CODES END", its bits as 16 hex
+# digits a line with the first bit most significant and the last line padded with zeros, then one decimal
+# code a line.
 def format_case(name, segments):
     lines = [HEADER, f"# case {name}"]
     for segment in segments:

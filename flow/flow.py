@@ -1,9 +1,4 @@
-"""Flow bench: the decimator through the kit's stock OpenROAD flow on sky130hd, then its corners and power.
-
-Prints route_violations, setup and hold slack at the slow and fast corners (5 % derate, from the SDC),
-and the decimator's supply current at typical, 1.8 V, at each speed with the modulator's bitstream.
-Exits non-zero when the flow fails or any report that a figure comes from is missing.
-"""
+"""Flow bench: the decimator through the kit's stock OpenROAD flow, its corners and its current."""
 
 import json
 import os

@@ -10,6 +10,11 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_input_delay -clock clk -clock_fall -max 110 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports bs]
 
+# drivers as in the IP: the bs flop, and the clock generator's gates for rstb and spd
+set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtn_1 -pin Q [get_ports bs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__and4_2 -pin X [get_ports rst_n]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports spd]
+
 # rst_n and spd come from the clock generator's flops on clk's rise
 set_input_delay -clock clk -max 10 [get_ports {rst_n spd}]
 set_input_delay -clock clk -min 0.5 [get_ports {rst_n spd}]

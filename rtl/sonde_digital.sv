@@ -12,8 +12,8 @@ module sonde_digital (
   localparam int Width = 34;
 
   logic [10:0] count;
-  logic [1:0] done;
-  logic [Width-1:0] integ1, integ2, integ3;
+  logic [1:0] conversions;
+  logic [Width-1:0] integrator1, integrator2, integrator3;
   logic [Width-1:0] delay3, delay1, delay2;
   logic [Width-1:0] next1, next2, next3, sample;
   logic [Width-1:0] comb1, comb2;
@@ -27,9 +27,9 @@ module sonde_digital (
   logic over;
 
   // integrate, each stage taking the new sum of the one before
-  assign next1 = integ1 + Width'(bs);
-  assign next2 = integ2 + next1;
-  assign next3 = integ3 + next2;
+  assign next1 = integrator1 + Width'(bs);
+  assign next2 = integrator2 + next1;
+  assign next3 = integrator3 + next2;
 
   // last clock of a conversion: count R - 1 (1023 or 2047)
   assign last  = (&count[9:0]) & (spd | count[10]);
@@ -47,13 +47,13 @@ module sonde_digital (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integ1 <= '0;
-      integ2 <= '0;
-      integ3 <= '0;
+      integrator1 <= '0;
+      integrator2 <= '0;
+      integrator3 <= '0;
     end else begin
-      integ1 <= next1;
-      integ2 <= next2;
-      integ3 <= next3;
+      integrator1 <= next1;
+      integrator2 <= next2;
+      integrator3 <= next3;
     end
   end
 
@@ -83,19 +83,19 @@ module sonde_digital (
 
   // count conversions since the restart; the third is the first whole sinc3 window
   always_ff @(posedge conversion_clk or negedge rst_n) begin
-    if (!rst_n) done <= '0;
-    else if (done != 2'd2) done <= done + 2'd1;
+    if (!rst_n) conversions <= '0;
+    else if (conversions != 2'd2) conversions <= conversions + 2'd1;
   end
 
   always_ff @(posedge conversion_clk or negedge rst_n) begin
     if (!rst_n) code <= '0;
-    else if (done == 2'd2) code <= over ? 24'hff_ffff : scaled;
+    else if (conversions == 2'd2) code <= over ? 24'hff_ffff : scaled;
   end
 
   // valid is high for the one clock after each code lands, and code holds until the next
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) valid <= 1'b0;
-    else valid <= last && done == 2'd2;
+    else valid <= last && conversions == 2'd2;
   end
 
 endmodule

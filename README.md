@@ -40,7 +40,7 @@ once a conversion, with R = 1024 at the fast speed and 2048 at low-power, and a 
 from the third conversion after each restart. doc/decimator.md is its datasheet. Its bit-true reference
 is model/sonde/sinc3.py. benches/logic_cases.py runs the behavioural loop at fixed inputs and seeds and
 writes the bitstreams and reference codes into tests/cases/, which the logic bench reads. The flow bench
-(flow/flow.py) takes it through the kit's stock OpenROAD flow on sky130hd, one core, in about 7 minutes.
+(flow/flow.py) takes it through the kit's stock OpenROAD flow on sky130hd, one core, in about 6.5 minutes.
 
 ## Layout
 
@@ -109,9 +109,9 @@ From `signoff sim signoff/sonde.toml logic` (RTL in Icarus) and `signoff sim sig
 |---|---|---|---|
 | logic_bench (logic) | 0 failed of 54 codes over 12 cases, both speeds, restarts | 0 | 4 s |
 | logic_reset (logic) | 0 unknown outputs after reset | 0 | (same run) |
-| flow_violations (flow) | 0 | 0 | 457 s |
-| setup_slow, hold_slow (flow, ss, 1.60 V, 100 C, 5 % derate) | 362.3 and 0.607 ns | 0 | (same run) |
-| setup_fast, hold_fast (flow, ff, 1.95 V, -40 C, 5 % derate) | 381.4 and 0.188 ns | 0 | (same run) |
+| flow_violations (flow) | 0 | 0 | 387 s |
+| setup_slow, hold_slow (flow, ss, 1.60 V, 100 C, 5 % derate) | 362.3 and 0.661 ns | 0 | (same run) |
+| setup_fast, hold_fast (flow, ff, 1.95 V, -40 C, 5 % derate) | 381.4 and 0.193 ns | 0 | (same run) |
 
 The routed decimator has 1495 cells after synthesis (242 flops), 17405 um2 of placed cells in a core of
 34543 um2, and draws 6.44 uA at 1 MHz and 1.64 uA at 250 kHz (typical, 1.8 V, zero-delay switching on the
@@ -163,7 +163,7 @@ it reads, and writes doc/chain_tt_fast.png with the integrators and the bitstrea
 
     make convert
 
-Run the decimator's logic bench (about 5 s) or its flow (about 7 minutes on one core):
+Run the decimator's logic bench (about 5 s) or its flow (about 6.5 minutes on one core):
 
     signoff sim signoff/sonde.toml logic
     signoff sim signoff/sonde.toml flow

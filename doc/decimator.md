@@ -42,7 +42,7 @@ code reads 0.
 | R | 1024 | 2048 |
 | Conversion | 1.024 ms at 1 MHz | 8.192 ms at 250 kHz |
 | Right shift of y | 6 | 9 |
-| First valid code after rst_n rises | clock 3072, 3.072 ms | clock 6144, 24.576 ms |
+| First valid code after rst_n rises | 3072 clocks, 3.072 ms | 6144 clocks, 24.576 ms |
 
 ## Restart
 
@@ -76,11 +76,15 @@ switch only on the last clock.
 
 ## Timing constraints
 
-flow/sonde_digital.sdc constrains clk at 1000 ns, the period of the fastest clock the IP takes. bs
-changes a few ns after clk falls, so it is timed from the falling edge with 110 ns allowed for a duty
-cycle of up to 60 % and the bs flop's delay. rst_n and spd leave the clock generator's flops at most
-10 ns after the rising edge and no earlier than 0.5 ns. Every cell and net is derated by 5 %, early and
-late. The low-power clock is four times slower, so these constraints cover it.
+flow/sonde_digital.sdc constrains clk at 1000 ns, the period of the fastest clock the IP takes, so the
+low-power clock, four times slower, is covered too. A tighter period would buy nothing: the longest path
+(bs into the three integrators) takes under 30 ns at the slow corner, and a tighter clock would only let
+the flow upsize cells and spend current. bs changes a few ns after clk falls, so it is timed from the
+falling edge, with 110 ns allowed for a duty cycle of up to 60 % and the bs flop's delay. rst_n and spd
+leave the clock generator at most 10 ns and at least 0.5 ns after the rising edge. The 0.5 ns is an
+estimate of the clock generator's fastest path and sets the hold and removal checks, which the flow meets
+with delay cells on both inputs. Every cell and net is derated by 5 %, early and late, and the flow
+repairs hold to a margin of 0.2 ns at both corners.
 
 ## Results
 
@@ -97,14 +101,14 @@ Flow (OpenROAD flow on sky130hd, one core, `signoff sim signoff/sonde.toml flow`
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 1495 (242 flops, 1 clock gate) |
+| Cells after synthesis | 1495 (242 flops, 1 clock gate), 15773 um2 |
 | Standard cells placed, with clock tree, buffers and taps | 2052, 17405 um2 |
-| Core | 34543 um2 at 50 % utilisation |
+| Die | 189.2 by 189.2 um, core 34543 um2 at 50 % utilisation |
 | Router violations | 0 |
 | Setup slack, slow (ss, 1.60 V, 100 C) | 362.3 ns |
-| Hold slack, slow | 0.607 ns |
+| Hold slack, slow | 0.661 ns |
 | Setup slack, fast (ff, 1.95 V, -40 C) | 381.4 ns |
-| Hold slack, fast | 0.188 ns |
+| Hold slack, fast | 0.193 ns |
 | Supply current at typical, 1.8 V, fast speed (1 MHz, R = 1024) | 6.44 uA (budget 10 uA) |
 | Supply current at typical, 1.8 V, low-power (250 kHz, R = 2048) | 1.64 uA (budget 3 uA) |
 
