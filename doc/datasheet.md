@@ -14,8 +14,9 @@ Two speeds, chosen by a pin:
 | low-power | 0 | 250 kHz | 2048 | 8.192 ms |
 
 What is in this release: the analog and clocking block (cells/sonde.spice and the cells it includes,
-transistor level, the sensor core drawn). The decimator's and the model's figures are listed at the end,
-with what is still open.
+transistor level, the sensor core drawn) and the decimator (rtl/sonde_digital.sv, routed through the
+kit's stock OpenROAD flow; doc/decimator.md is its own datasheet). What is still open is listed at the
+end.
 
 ## Pins
 
@@ -42,7 +43,7 @@ The decimator, sonde_digital (rtl/sonde_digital.sv):
 | spd | input | from sonde's spd, never from the speed pin |
 | bs | input | from sonde's bs |
 | code[23:0] | output | mu x 2^24 |
-| valid | output | low for three conversions after every restart |
+| valid | output | one-clock strobe with each new code, from the third conversion after every restart |
 
 A speed change restarts the modulator and the decimator on the same clock edge (rstb). The clock must
 run at the new speed's rate before that restart ends, 4 clocks after spd changes.
@@ -115,7 +116,9 @@ The sensor core is drawn (165.2 by 215.3 um); the other blocks are schematic.
 
 ## Not in this release yet
 
-- The decimator's resolution and its agreement with the transistors come from the Python model, whose
-  bench is not built yet; the specification asks 100 mK rms at fast speed and 30 mK at low-power.
-- The decimator has not been through the flow: its supply current is a budget (10 uA fast, 3 uA
-  low-power) in the supply rows, not a figure.
+- Resolution and the model's agreement with the transistors come from the Python model, whose bench is
+  not in this release; the specification asks 100 mK rms at fast speed and 30 mK at low-power.
+- The decimator's supply current from its routed netlist is 6.44 uA at 1 MHz and 1.64 uA at 250 kHz
+  (typical Liberty, 1.8 V; doc/decimator.md), but the supply figures above are the analog block's alone,
+  and the supply rows add the architecture's budget of 10 and 3 uA for the decimator.
+- The decimator's Liberty corners reach 100 C and 1.95 V (slow at 1.60 V), not the IP's 125 C and 1.98 V.
