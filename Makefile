@@ -44,7 +44,7 @@ decimator-logic:
 	signoff sim $(CONFIG) logic
 
 decimator-flow:
-	signoff sim $(CONFIG) flow
+	SONDE_WRITE_CURRENT=1 signoff sim $(CONFIG) flow
 	$(PYTHON_EXE) layout/plot.py build/flow/results/sky130hd/sonde_digital/base/6_final.gds doc/sonde_digital.png 500 500
 
 pytest: $(PY)

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
+from sonde import decimator_current  # noqa: E402
 from sonde.density import (  # noqa: E402
     crossings,
     density_error,
@@ -19,8 +20,6 @@ from sonde.density import (  # noqa: E402
     wrong_decisions,
 )
 
-# decimator's supply current, from the budget until the routed logic's power report replaces it
-DIGITAL_BUDGET_UA = {1: 10.0, 0: 3.0}
 COLUMNS = ["time", "v(bs)", "v(e1)", "v(e2)", "v(vref)", "v(rstb)", "v(xdut.ph2a)", "i(vsupply)"]
 INTEGRATOR_COLUMNS = ["time", "v(xdut.xmodulator.o1p)", "v(xdut.xmodulator.o1n)", "v(xdut.xmodulator.o2p)",
                       "v(xdut.xmodulator.o2n)", "v(bs)"]
@@ -76,7 +75,8 @@ def figures(wave, integrators, vdd, speed):
     inside = (time >= window[0]) & (time <= window[-1])
     current = -np.trapezoid(wave["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     analog = current * 1e6
-    digital = DIGITAL_BUDGET_UA[speed]
+    # the routed decimator's current at typical (flow/decimator_current.csv, from the flow bench)
+    digital = decimator_current.read()[speed]
     return {
         "density": density,
         "density_expected": expected,
@@ -89,7 +89,7 @@ def figures(wave, integrators, vdd, speed):
         "comparator_wrong": wrong,
         "comparator_judged": clear,
         "idd_analog_ua": analog,
-        "idd_digital_budget_ua": digital,
+        "idd_digital_ua": digital,
         "idd_ua": analog + digital,
     }
 

@@ -105,10 +105,12 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
    * - S4
      - The supply rows read only the analog chain's current, without the decimator.
      - serious
-     - The chain bench adds the decimator's current to idd_ua and prints both parts. Until the routed
-       decimator's power report exists, its part is the budget's 10 uA fast and 3 uA low-power.
-     - chain bench: idd_analog_ua, idd_digital_budget_ua and idd_ua. Replacing the budget by the flow's
-       figure is listed in signoff/pending.
+     - The chain bench adds the decimator's current to idd_ua and prints both parts. The part is the
+       routed decimator's, from the flow bench's power report at 1.8 V on the typical Liberty, which
+       `make decimator-flow` writes into flow/decimator_current.csv; the flow bench in CI fails if a
+       fresh report differs from that file by more than 10 %.
+     - chain bench: idd_analog_ua, idd_digital_ua and idd_ua; flow bench: decimator_ua_fast,
+       decimator_ua_lp and decimator_current_drift_pct.
 
    * - V1
      - One chain run took 2342 s of CPU at tt, 27 C, fast, past signoff's 30-minute time-out, with 450

@@ -9,6 +9,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from sonde import decimator_current  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
 WORK = os.path.join(ROOT, "build", "flow")
@@ -152,6 +155,20 @@ def main():
     print(f"hold_slack_fast_ns = {slack['fast', 'hold']:.3f}")
     print(f"decimator_ua_fast = {current['fast']:.2f}")
     print(f"decimator_ua_lp = {current['lp']:.2f}")
+
+    # The chain bench adds flow/decimator_current.csv to the supply rows: `make decimator-flow` writes it,
+    # and any other run holds it to this report within 10 %.
+    if os.environ.get("SONDE_WRITE_CURRENT") == "1":
+        decimator_current.write(current)
+        print(f"wrote {decimator_current.PATH}")
+    try:
+        committed = decimator_current.read()
+    except (OSError, ValueError) as error:
+        stop(f"flow/decimator_current.csv: {error}")
+    drift = max(abs(committed[pin] / current[name] - 1) for name, pin in decimator_current.SPEEDS.items())
+    print(f"decimator_current_drift_pct = {100 * drift:.2f}")
+    if drift > 0.10:
+        stop(f"flow/decimator_current.csv is {100 * drift:.1f} % off this report: run make decimator-flow")
 
 
 if __name__ == "__main__":

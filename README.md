@@ -80,7 +80,7 @@ Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 3
 weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us. Every run had one rstb release
 and no comparator decision against the sign of an int2 output over 5 mV.
 
-| Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital budget) | Timepoints a period | Transient CPU (s) |
+| Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
 | tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 10 | 251.2 | 2196 |
 | tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 10 | 187.3 | 1190 |
