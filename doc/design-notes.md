@@ -750,3 +750,62 @@ sim chain --corner slow --at speed=0 --at temp=-40 --samples 0, commit ef8ae9d),
 chain_timepoints, which that point met before; without it, 195.4 on the same OTA. The decode is not in the modulator, which keeps the kit's
 a21oi_1 and inv_2 gates; the tt, -40 C runs still take about 255 to 266 timepoints a period and the most
 CPU of CI.
+
+## Model bench: .noise aborted on the sensor's held operating point
+
+The first sensor deck of benches/model.py ran `noise v(e2, e1) vsupply` after the anchored operating
+point. With KLU, ngspice refuses .noise outright. With `option sparse` it printed "Too many iterations
+without convergence" and aborted, though the `op` just before converged at once and every retry (itl1
+2000, 20 gmin and source steps, a narrower sweep) failed the same way. The cause was the input source:
+vsupply has no AC value. Noise is now referred to a source of its own (vquiet, ac 1, into 1 kohm), and
+the run converges. Each OTA's noise is referred to its AC drive, which has an AC value. Found at tt,
+27 C, fast speed, schematic with the drawn core extracted.
+
+## Model bench: the OTA's input capacitance read a third of its value
+
+The OTA deck drives each OTA differentially through 1 F, with 1 Gohm from each output to the opposite
+input for its operating point. The input capacitance was first taken as Im(i / v) of the drive at
+100 kHz, which read 214 fF at tt, fast speed and 424 fF at low-power. At 100 kHz the outputs still swing
+some 130 times the input, and the current through 1 Gohm is then as large as the gate's and a quarter
+period out of phase, so it cancelled most of it. The deck now subtracts that current, and reads 634 fF at
+100 kHz and 632 fF at 10 MHz, where the gain is near 2 and the resistor carries nothing. A deck of the
+same run, read at 10 MHz without the correction, gave the same 632 fF.
+
+With Cx = 634 fF and 10 fF of wire, the preamp's feedback factor is C2 / (C1 + C2 + Cx) = 0.159, and the
+OTA's 72.0 dB give a gain error of 1 / (beta A) = 0.157 %. That is the 0.13 to 0.15 % of section "Preamp
+gain 0.13 to 0.15 % low" and the -0.16 to -0.22 % of the settle bench: the OTA's input capacitance, not
+its gain alone, sets it.
+
+## Model bench: the OTA's input noise read nine times low
+
+The first reading took the median output noise from 100 kHz to 1 MHz and divided it by the gain at
+100 kHz. The gain falls tenfold over that band, so the result was about nine times low in power. Each
+frequency's output noise is now divided by the AC run's gain at that frequency before the median.
+
+## Model bench: the comparator's decisions flip over a 1.2 mV band
+
+The comparator deck sweeps the input difference from -3 to 3 mV and back at 60 uV a cycle (1 MHz clock,
+inputs at 0.8 V behind 1 kohm). At tt, 27 C the decisions changed five times in each sweep, in a band
+from -0.63 to 0.63 mV that repeated a pattern of four cycles. The comparator's regeneration falls within a
+few solver steps (section "Comparator decisions wrong inside the modulator"), so near zero it decides
+either way. The offset is now the middle of the band of each sweep (lowest input decided 1 to highest
+decided 0), and the band's width is printed beside it. The loop shapes both, so they do not move the
+density.
+
+## Model bench: the parents' kit cells were missing from the chain deck
+
+The model bench's own chain run stopped at once with "unknown subckt ... sky130_fd_sc_hd__dfrtn_1".
+signoff writes into $SIGNOFF_NETLIST the kit cells that the listed leaves use, and the modulator's flop,
+inverters and a21oi_1 are used by a parent only. The bench now adds every kit cell that the parents
+instantiate and the netlist does not define, from the kit's own library.
+
+## Resolution: the sensor's flicker noise is most of it (open)
+
+The sensor's .noise at tt, 27 C (held operating point, each emitter loaded by C1) has the emitters'
+difference at 1.84 uV/rtHz at 1 Hz against 10.1 nV/rtHz white. Through sinc3 and above the 32
+conversions of a run, its excess over white is 2.6 uV at dVbe at both speeds, 13 mK. The architecture's
+noise budget allows below 1 uV (5 mK) for it. It is an estimate from .noise. The same deck with a
+noise summary at 10 Hz (`noise v(e2, e1) vquiet lin 1 10 10 1`) puts nearly all of it in the pnp_05v5
+units' own flicker term of the kit's model; the loop OTA, the PMOS pair, the resistors and the bias add
+less than 1 % of its power. Flicker in a bipolar falls with emitter area at a given current, so more
+units per leg is the lever, at the cost of the drawn core's array.
