@@ -414,6 +414,7 @@ def main():
     figures["sensor_white_nv_rthz"] = 1e9 * np.sqrt(sensor_white_density)
     for name, value in cpu.items():
         figures[f"cpu_{name}_s"] = value
+    print("model: every noise_ figure and the resolution are estimates from .noise", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
