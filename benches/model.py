@@ -287,28 +287,6 @@ def read_cells():
     return cells
 
 
-def white_and_flicker(path, corner_hz):
-    """Spectrum's white density (median above corner_hz) and the excess below it, in V^2/Hz."""
-    frequency, noise = blocks.spectrum(path)
-    power = noise**2
-    above = frequency >= corner_hz
-    if np.count_nonzero(above) < 3:
-        raise ValueError(f"{path}: no points above {corner_hz} Hz")
-    white = float(np.median(power[(frequency >= corner_hz) & (frequency <= 10 * corner_hz)]))
-    return frequency, power, white, np.clip(power - white, 0.0, None)
-
-
-def input_noise(noise_path, gain_path, low=100e3, high=1e6):
-    """An OTA's white input noise (V^2/Hz): output noise over its gain at each frequency, median from low to high."""
-    frequency, output = blocks.spectrum(noise_path)
-    gain_frequency, gain = blocks.spectrum(gain_path)
-    band = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(band) < 3 or gain_frequency[0] > low or gain_frequency[-1] < high:
-        raise ValueError(f"{noise_path}: the spectra do not cover {low:g} to {high:g} Hz")
-    at = np.exp(np.interp(np.log(frequency[band]), np.log(gain_frequency), np.log(gain)))
-    return float(np.median((output[band] / at) ** 2))
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -339,7 +317,7 @@ def main():
                                                               n=0, ota="xloop.xota"))
     dvbe, current1, current2, vref_pin = blocks.one_point(text, "sensor", 4)
     blocks.one_point(text, "sensor_noise", 1)
-    frequency, _, sensor_white_density, sensor_excess = white_and_flicker(os.path.join(folder, "sensor_noise.dat"), 100e3)
+    frequency, _, sensor_white_density, sensor_excess = blocks.white_and_flicker(os.path.join(folder, "sensor_noise.dat"), 100e3)
     sensor_total = float(np.trapezoid(blocks.spectrum(os.path.join(folder, "sensor_noise.dat"))[1] ** 2, frequency))
     sensor_flicker_total = float(np.trapezoid(sensor_excess, frequency))
     if not (current1 > 0 and current2 > 0):
@@ -358,7 +336,7 @@ def main():
         sys.exit("model: an OTA's figures are missing; see ota.log")
     noise = {}
     for index in (0, 1):
-        noise[index] = input_noise(os.path.join(folder, f"ota{index}_noise.dat"), os.path.join(folder, f"ota{index}_gain.dat"))
+        noise[index] = blocks.input_noise(os.path.join(folder, f"ota{index}_noise.dat"), os.path.join(folder, f"ota{index}_gain.dat"))
 
     # comparator: offset from a ramp, clocked at 1 MHz at both speeds since it has no speed pin
     cycles = 200

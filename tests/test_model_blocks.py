@@ -131,3 +131,33 @@ def test_comparator_garbled_decisions_fail():
         blocks.comparator_offset(level, np.where(bits == 1, 2, 0))
     with pytest.raises(ValueError):
         blocks.comparator_offset(level[:-1], bits)
+
+
+def write(path, frequency, values):
+    np.savetxt(path, np.column_stack([frequency, values]))
+    return path
+
+
+def test_input_noise_divides_by_the_gain_at_each_frequency(tmp_path):
+    # 20 nV/rtHz at the input through a gain of 1000 with a pole at 10 kHz
+    frequency = np.logspace(3, 7, 41)
+    gain = 1000 / np.sqrt(1 + (frequency / 1e4) ** 2)
+    noise = write(tmp_path / "noise.dat", frequency, 20e-9 * gain)
+    gains = write(tmp_path / "gain.dat", np.logspace(0, 9, 181), 1000 / np.sqrt(1 + (np.logspace(0, 9, 181) / 1e4) ** 2))
+    assert blocks.input_noise(noise, gains) == pytest.approx((20e-9) ** 2, rel=1e-3)
+    # a gain spectrum that stops short of the band fails
+    short = write(tmp_path / "short.dat", np.logspace(0, 5, 51), np.full(51, 1000.0))
+    with pytest.raises(ValueError):
+        blocks.input_noise(noise, short)
+
+
+def test_white_and_flicker_split(tmp_path):
+    frequency = np.logspace(0, 7, 141)
+    power = 1e-16 * (1 + 1e4 / frequency)
+    path = write(tmp_path / "sensor.dat", frequency, np.sqrt(power))
+    _, _, white, excess = blocks.white_and_flicker(path, 1e5)
+    assert white == pytest.approx(1e-16, rel=0.1)
+    at_10 = excess[np.argmin(np.abs(frequency - 10))]
+    assert at_10 == pytest.approx(1e-13, rel=0.02)
+    with pytest.raises(ValueError):
+        blocks.white_and_flicker(write(tmp_path / "low.dat", frequency[:60], np.sqrt(power[:60])), 1e5)

@@ -129,3 +129,29 @@ def comparator_offset(level, decisions):
         middles.append(0.5 * (lowest_one + highest_zero))
         widths.append(abs(highest_zero - lowest_one))
     return 0.5 * (middles[0] + middles[1]), max(widths)
+
+
+def white_and_flicker(path, corner_hz):
+    """A noise spectrum's frequencies and power (V^2/Hz), its white level (median from corner_hz to ten
+    times it), and its excess over white."""
+    frequency, noise = spectrum(path)
+    power = noise**2
+    band = (frequency >= corner_hz) & (frequency <= 10 * corner_hz)
+    if np.count_nonzero(band) < 3:
+        raise ValueError(f"{path}: too few points from {corner_hz:g} Hz to ten times it")
+    white = float(np.median(power[band]))
+    return frequency, power, white, np.clip(power - white, 0.0, None)
+
+
+def input_noise(noise_path, gain_path, low=100e3, high=1e6):
+    """An amplifier's white input noise (V^2/Hz): each frequency's output noise over the gain there,
+    median from low to high."""
+    frequency, output = spectrum(noise_path)
+    gain_frequency, gain = spectrum(gain_path)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 3 or gain_frequency[0] > low or gain_frequency[-1] < high:
+        raise ValueError(f"{noise_path}: the spectra do not cover {low:g} to {high:g} Hz")
+    if np.any(gain <= 0):
+        raise ValueError(f"{gain_path}: a gain that is not positive")
+    at = np.exp(np.interp(np.log(frequency[band]), np.log(gain_frequency), np.log(gain)))
+    return float(np.median((output[band] / at) ** 2))
