@@ -126,6 +126,70 @@ Other figures:
 | Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 (the previous core) | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
+### The model
+
+The model (model/sonde/chain.py) follows the signal. dVbe comes from the sensor's held operating point,
+split into the ideal (kT/q) ln 10, the loop-forced ratio's error (kT/q) ln(I2 / 10 I1) and the diodes'
+own remainder. The preamplifier's gain is 2 C1 / C2, less its OTA's finite gain, 1 / (beta A) with
+beta = C2 / (C1 + C2 + Cx), and less its settling at the end of ph1 from the OTA's unity-gain frequency.
+The loop (model/sonde/loop.py) takes its coefficients from the capacitors, each integrator leaking by
+a / A of its OTA, and the comparator decides against its offset. White noise a sample, referred to
+dVbe, comes from kT/C of C1, Cs1 and Cr1 and from the sensor's and the OTAs' .noise. The sensor's flicker
+noise is passed through sinc3 and added in quadrature. Every noise figure is an estimate, because ngspice
+has no periodic noise analysis.
+
+The model bench (benches/model.py, bench `model` in signoff/sonde.toml) draws every parameter from its
+own runs at the corner and speed:
+
+| Block run | What it gives | CPU at tt (s) |
+|---|---|---|
+| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.3 |
+| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 3.6 to 5.1 |
+| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 4.0 to 4.5 |
+| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 40 to 43 |
+| chain (benches/chain.sp, read by benches/chain_figures.py) | the transistors' density over the window | 1263 to 1540 |
+
+Resolution is the rms temperature of 32 conversions through the bit-true sinc3 (model/sonde/sinc3.py),
+pooled over seeds 1 to 4, in kelvin of the model's own slope. Agreement is |model density - the chain's
+density| over the window of 32 settling and 256 weighted cycles, with the model noise-free, as the
+transient is. Both points are schematic with the drawn core extracted, run with
+`signoff sim signoff/sonde.toml model --corner tt --at speed=S --samples 0`:
+
+| Point | resolution_mk (white, flicker) | Conversion | agreement_pct | Chain / model density | Commit |
+|---|---|---|---|---|---|
+| tt, 27 C, fast | 14.56 (6.35, 13.11) | 1.024 ms | 0.048 | 0.535429 / 0.535913 | see below |
+| tt, 27 C, low-power | 14.78 (6.96, 13.04) | 8.192 ms | 0.055 | 0.535308 / 0.535853 | d8a36c9 |
+
+resolution_fast (100 mK) and resolution_lp (30 mK) are met at tt, and the stretch row (10 mK) is missed,
+because the sensor's flicker noise alone gives 13 mK (doc/design-notes.md, "Resolution: the sensor's
+flicker noise is most of it"). model_agreement (0.3 %FS) is met at tt at both speeds. The slow and fast
+corners have not been run with the model bench. The bench's block runs alone were run at slow and fast,
+low-power, outside signoff on the bench's own decks with signoff's headers for those corners: each
+converged, and the model gave 13.6 and 16.2 mK there.
+
+Noise at tt, 27 C, low-power, per sample at dVbe (estimate): sensor 33 uV, preamp kT/C 46 uV, preamp OTA
+65 uV, int1 kT/C 32 uV, int1 OTA 33 uV, total 98 uV, against the architecture's budget of 90 uV. The
+preamp's gain error from its OTA is -0.149 % there (-0.158 % at fast speed), and its settling error
+1.6e-5 %.
+
+![noise estimates](doc/model_noise_tt_lp.png)
+
+The plot was made with `build/venv/bin/python benches/model_plot.py
+build/model_tt_0/spec/model/tt_speed_0.0 doc/model_noise_tt_lp.png "..."` from that low-power run.
+
+The planted fault tests/faults/preamp_c1_unit.patch (C1's units drawn at 1.566 um for 15.66 um) is
+caught by the model bench: on a patched clone of commit 80fe883, `signoff sim signoff/sonde.toml model
+--corner tt --at speed=0 --samples 0` read C1 as 23.6 fF, the preamp's gain as 0.094 and resolution_mk as
+352 mK against 30, and the chain's density fell to 0.0039, 0.39 %FS from the model's (both rows missed).
+
+What the model leaves out, and why it is small: the switches' charge injection and the integrators'
+offsets (the chain's density error against 8 dVbe / Vref beyond the preamp's gain error is 0.03 to
+0.05 %FS at tt), the sampling charge's mean current through the diodes (the chain's quiet dVbe and the
+held operating point's agree within 0.3 uV), slewing and the gain's change over the output swing (the
+settle bench's gain error moves by 0.03 % from -40 to 125 C), the reference's sampling through 50 ohm
+(0.05 %FS in the architecture's budget), int2's and the comparator's noise (both shaped by the loop),
+the OTAs' flicker (the preamp's is cancelled by CDS) and mismatch, since the bench runs nominal devices.
+
 ## Commands
 
 The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose
