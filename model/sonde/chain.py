@@ -1,8 +1,4 @@
-"""The converter in signal order: sensor, preamplifier, loop and sinc3, with each error and noise term.
-
-Noise terms are white per modulator sample and referred to dVbe (variance, V^2). The OTAs' and the
-sensor's noise come from .noise runs, so every figure that uses them is an estimate.
-"""
+"""The converter in signal order: sensor, preamplifier, loop and sinc3, with each error and noise term."""
 
 from dataclasses import dataclass
 
@@ -86,6 +82,8 @@ def preamp_gain(p):
 
 
 # ---- noise, per sample, referred to dVbe ----
+# Each term is white a modulator sample (variance, V^2). The OTAs' and the sensor's come from .noise
+# runs, so every figure that uses them is an estimate.
 
 def noise_terms(p):
     """Variance of each source (V^2), referred to dVbe; each an estimate."""
