@@ -143,11 +143,11 @@ own runs at the corner and speed:
 
 | Block run | What it gives | CPU at tt (s) |
 |---|---|---|
-| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.3 |
-| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 3.6 to 5.1 |
-| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 4.0 to 4.5 |
-| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 40 to 43 |
-| chain (benches/chain.sp, read by benches/chain_figures.py) | the transistors' density over the window | 1263 to 1540 |
+| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.2 to 0.3 |
+| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 2.3 to 5.1 |
+| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 2.9 to 4.1 |
+| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 28 to 43 |
+| chain (benches/chain.sp, read by benches/chain_figures.py) | the transistors' density over the window | 1263 to 1298 |
 
 Resolution is the rms temperature of 32 conversions through the bit-true sinc3 (model/sonde/sinc3.py),
 pooled over seeds 1 to 4, in kelvin of the model's own slope. Agreement is |model density - the chain's
@@ -157,12 +157,12 @@ transient is. Both points are schematic with the drawn core extracted, run with
 
 | Point | resolution_mk (white, flicker) | Conversion | agreement_pct | Chain / model density | Commit |
 |---|---|---|---|---|---|
-| tt, 27 C, fast | 14.56 (6.35, 13.11) | 1.024 ms | 0.048 | 0.535429 / 0.535913 | see below |
+| tt, 27 C, fast | 17.20 (11.13, 13.11) | 1.024 ms | 0.030 | 0.535429 / 0.535732 | 0381a54 |
 | tt, 27 C, low-power | 14.78 (6.96, 13.04) | 8.192 ms | 0.055 | 0.535308 / 0.535853 | d8a36c9 |
 
 resolution_fast (100 mK) and resolution_lp (30 mK) are met at tt, and the stretch row (10 mK) is missed,
 because the sensor's flicker noise alone gives 13 mK (doc/design-notes.md, "Resolution: the sensor's
-flicker noise is most of it"). model_agreement (0.3 %FS) is met at tt at both speeds. The slow and fast
+flicker noise is most of it"). model_agreement (0.3 %FS) is met at tt at both speeds (0.030 and 0.055 %FS). The slow and fast
 corners have not been run with the model bench. The bench's block runs alone were run at slow and fast,
 low-power, outside signoff on the bench's own decks with signoff's headers for those corners: each
 converged, and the model gave 13.6 and 16.2 mK there.
