@@ -64,94 +64,66 @@ signoff/sonde.toml simulates that extraction in every bench, so the ratio and re
 
 ## Results
 
-All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit f1c9461, empty HOME,
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit bc5854c, empty HOME,
 CI=true, eight cores): `signoff run` whole on signoff/sensor_core.toml, then on signoff/sonde.toml. Every
-block is on transistors with junction areas; the sensor core is its drawn layout, extracted with
+analog block is on transistors with junction areas; the sensor core is its drawn layout, extracted with
 capacitance only, and every other block is schematic with estimated wire loads. Options: Gear
 integration, klu, ngspice's default tolerances, one thread a run. signoff/sensor_core.toml printed
 SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both speeds, core_i2 at tt, its planted
-layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: every row that failed is on the pending
-list (chain_timepoints, and the rows of the model, the decimator and its flow, not built yet). CI took
-2997 s of wall time, past the 45 minutes aimed at (below).
+layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: 29 of its 30 rows were met, and the one
+that failed, chain_timepoints, is on the pending list; its three planted faults were caught. CI took
+5134 s of wall time, past the 45 minutes aimed at (below, "CI's time").
 
 ### The whole chain
 
 Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
 weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us. Every run had one rstb release
-and no comparator decision against the sign of an int2 output over 5 mV.
+and no comparator decision against the sign of an int2 output over 5 mV. Supply is the analog block's
+current over the window plus the routed decimator's (6.44 uA fast, 1.64 uA low-power, from the flow
+bench's power report at typical, flow/decimator_current.csv).
 
 | Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 10 | 251.2 | 2196 |
-| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 10 | 187.3 | 1190 |
-| tt, 1.8 V, 125 C | fast | 0.123 | 0.7120 / 0.7132 | 80.21 | 427.3 + 10 | 187.4 | 1023 |
-| tt, 1.8 V, -40 C | low-power | 0.099 | 0.4153 / 0.4163 | 46.82 | 129.0 + 3 | 260.3 | 2052 |
-| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 144.0 + 3 | 204.2 | 1078 |
-| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 165.9 + 3 | 197.7 | 1001 |
-| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 230.9 + 10 | 184.6 | 1239 |
-| slow (ss, 1.62 V, -40 C) | low-power | 0.088 | 0.4155 / 0.4164 | 46.83 | 105.6 + 3 | 195.4 | 1198 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 591.1 + 10 | 189.0 | 1200 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 232.4 + 3 | 200.5 | 1121 |
+| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 6.44 | 251.2 | 2275 |
+| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 6.44 | 187.3 | 1463, 1477 |
+| tt, 1.8 V, 125 C | fast | 0.123 | 0.7120 / 0.7132 | 80.21 | 427.3 + 6.44 | 187.4 | 1496 |
+| tt, 1.8 V, -40 C | low-power | 0.099 | 0.4153 / 0.4163 | 46.82 | 129.0 + 1.64 | 260.3 | 2131 |
+| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 144.0 + 1.64 | 204.2 | 1435, 1440 |
+| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 165.9 + 1.64 | 197.7 | 1379 |
+| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 230.9 + 6.44 | 184.6 | 960 |
+| slow (ss, 1.62 V, -40 C) | low-power | 0.088 | 0.4155 / 0.4164 | 46.83 | 105.6 + 1.64 | 195.4 | 898 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 591.1 + 6.44 | 189.0 | 939 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 232.4 + 1.64 | 200.5 | 889 |
 
-- function_tt is met at all six points (0.099 to 0.142 %FS).
-- chain_corners is met at all six points (0.088 to 0.126 %FS), slow included: the clock generator's
-  flops now carry a 12 fF plate on each storage node, and no run restarted (doc/design-notes.md).
-- supply_fast (354.9 uA) and supply_lp (147.0 uA) are met at tt, 1.8 V, 27 C with the decimator's budget.
+- function_tt is met at all six points (0.099 to 0.142 %FS), chain_corners at all six (0.088 to
+  0.126 %FS). The density figures are those of the CI run of f1c9461 to the last digit: no circuit
+  changed between the two.
+- supply_fast (351.4 uA) and supply_lp (145.7 uA) are met at tt, 1.8 V, 27 C.
 - chain_timepoints is missed at tt, low-power (204.2) and fast, low-power (200.5); met at slow (184.6 and
   195.4) and at fast speed everywhere (signoff/pending).
 
+The datasheet (doc/datasheet.md) gives these as minimum, typical and maximum, with the plots
+doc/density_error.png, doc/supply_current.png and doc/resolution.png, all generated from this run's
+build folder by doc/datasheet.py (`make datasheet RUN="..."`).
+
 ### The decimator
 
-From `signoff sim signoff/sonde.toml logic` (RTL in Icarus) and `signoff sim signoff/sonde.toml flow`
-(routed netlist), both on this commit:
+From the same CI run: the logic bench (RTL in Icarus, with Verilator's lint) and the flow bench (routed
+netlist).
 
-| Row (bench) | Figure | Limit | CPU |
+| Row (bench) | Figure | Limit | Wall time (s) |
 |---|---|---|---|
-| logic_bench (logic) | 0 failed of 54 codes over 12 cases, both speeds, restarts | 0 | 4 s |
+| logic_bench (logic) | 0 failed of 54 codes over 12 cases, both speeds, restarts | 0 | 3 |
 | logic_reset (logic) | 0 unknown outputs after reset | 0 | (same run) |
-| flow_violations (flow) | 0 | 0 | 387 s |
+| flow_violations (flow) | 0 | 0 | 330 |
 | setup_slow, hold_slow (flow, ss, 1.60 V, 100 C, 5 % derate) | 362.3 and 0.661 ns | 0 | (same run) |
 | setup_fast, hold_fast (flow, ff, 1.95 V, -40 C, 5 % derate) | 381.4 and 0.193 ns | 0 | (same run) |
 
 The routed decimator has 1495 cells after synthesis (242 flops), 17405 um2 of placed cells in a core of
 34543 um2, and draws 6.44 uA at 1 MHz and 1.64 uA at 250 kHz (typical, 1.8 V, zero-delay switching on the
-model bitstream), against the budget's 10 and 3 uA. The supply rows above still add the budget.
-
-### The other benches
-
-| Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
-|---|---|---|---|---|
-| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.101, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.911 to 10.101 | 9.8 to 10.2 | 0.099 | 2 to 8, 160 |
-| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, low-power; 0.147 to 0.161 C | 0.5 C | 0.34 C | 21 to 33, 6 |
-| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.7 | 55 deg | 6.1 deg | 134 to 228, 6 |
-| pm_preamp, pm_int1, pm_int2 (worse phase) | 73.6, 63.6 and 58.1 deg, all at fast, fast speed | 55 deg | 3.1 deg | (same runs) |
-| pm_bias (the core current's loop) | 73.7 deg at slow, low-power | 55 deg | 18.7 deg | (same runs) |
-| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 2.08, 1.81, 7.14 (fast, low-power), 5.69 and 0.0092 mV | 10 mV | 2.9 mV | (same runs) |
-| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 56.65 us at slow, low-power; 18.3 to 56.65 us | 100 us | 43 us | 331 to 554, 6 |
-| rstb_in_reset (startup bench, from 0.8 V of supply) | 17.0 mV at slow, low-power; 0.012 to 17.0 mV | 250 mV | 233 mV | (same runs) |
-| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 109 to 122, 2 |
-| core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
-| core_i2 (the same, tt) | 40.50 uA | 36 to 44 uA | 3.5 uA | seconds |
-
-The preamplifier's gain error is inside the architecture's 0.25 % at every point measured: -0.16 to
--0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C, low-power, and both
-1.62 V, 125 C crossings, schematic with the drawn core extracted; doc/design-notes.md).
-
-CI's time: the 12 chain runs (signoff runs tt, 27 C once for each of its two chain rows) took 1001 to
-2196 s of transient CPU each. The two tt, -40 C runs (2052 and 2196 s, 251 and 260 timepoints a period
-against 187 to 204 at 27 C) start first and finish last, and the planted fault's stability run (223 s)
-follows all the rest, so the wall time is 2997 s, 50 minutes against the 45 aimed at. A change of the DAC
-control decode that cut the -40 C runs by 5 % was tried and taken out (doc/design-notes.md). Both planted
-faults were caught in that run: the sensor loop's compensation at a tenth of its width fails pm_loop, and
-M1's gate taken to the g2 track fails LVS.
-
-Other figures:
-
-| Figure | Value | Run | Source |
-|---|---|---|---|
-| Crossings (ff at 1.62 V, 125 C; passives against transistors), every bench and the chain at both 1.62 V, 125 C points | every row met; the chain at 0.217 to 0.259 %FS there with the plated flops (signoff sim chain on d4a81a7, before the OTA's speed switch); preamp gain error -0.213 and -0.217 % on the final OTA: doc/crossings.md | `make crossings` on commit 6e241ee, then the runs named in doc/crossings.md | schematic, drawn core extracted |
-| Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 (the previous core) | schematic, drawn core extracted |
-| Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
+model bitstream), which the supply rows above take in place of the architecture's budget of 10 and 3 uA.
+The hold checks assume rstb and spd change at least 0.5 ns after clk's rising edge: in the CI run's chain
+decks rstb rose 0.66 ns (fast), 0.86 to 0.88 ns (tt) and 1.46 to 1.47 ns (slow) after clk's 50 % point.
 
 ### The model
 
@@ -168,41 +140,44 @@ has no periodic noise analysis.
 The model bench (benches/model.py, bench `model` in signoff/sonde.toml) draws every parameter from its
 own runs at the corner and speed:
 
-| Block run | What it gives | CPU at tt (s) |
+| Block run | What it gives | CPU in the CI run, six points (s) |
 |---|---|---|
-| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.2 to 0.3 |
-| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 2.3 to 5.1 |
+| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.14 to 0.18 |
+| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 2.0 to 4.5 |
 | OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 2.9 to 4.1 |
-| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 28 to 43 |
-| chain (benches/chain.sp, read by benches/chain_figures.py) | the transistors' density over the window | 1263 to 1298 |
+| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 24 to 29 |
+| chain (benches/chain.sp, read by benches/chain_figures.py) | the transistors' density over the window | 867 to 958 |
 
 Resolution is the rms temperature of 32 conversions through the bit-true sinc3 (model/sonde/sinc3.py),
 pooled over seeds 1 to 4, in kelvin of the model's own slope. Agreement is |model density - the chain's
 density| over the window of 32 settling and 256 weighted cycles, with the model noise-free, as the
-transient is. Both points are schematic with the drawn core extracted, run with
-`signoff sim signoff/sonde.toml model --corner tt --at speed=S --samples 0`:
+transient is. From the CI run (schematic with the drawn core extracted; resolution is an estimate):
 
-| Point | resolution_mk (white, flicker) | Conversion | agreement_pct | Chain / model density | Commit |
-|---|---|---|---|---|---|
-| tt, 27 C, fast | 17.20 (11.13, 13.11) | 1.024 ms | 0.030 | 0.535429 / 0.535732 | 0381a54 |
-| tt, 27 C, low-power | 14.78 (6.96, 13.04) | 8.192 ms | 0.055 | 0.535308 / 0.535853 | d8a36c9 |
+| Point | resolution_mk (white, flicker) | Conversion | agreement_pct | Chain / model density |
+|---|---|---|---|---|
+| tt, 27 C, fast | 17.20 (11.13, 13.11) | 1.024 ms | 0.030 | 0.535429 / 0.535732 |
+| tt, 27 C, low-power | 14.78 (6.96, 13.04) | 8.192 ms | 0.055 | 0.535308 / 0.535853 |
+| slow, fast | 15.25 (8.92, 12.37) | 1.024 ms | 0.006 | 0.415274 / 0.415213 |
+| slow, low-power | 13.56 (5.65, 12.33) | 8.192 ms | 0.012 | 0.415516 / 0.415637 |
+| fast, fast | 19.78 (14.33, 13.63) | 1.024 ms | 0.036 | 0.712270 / 0.712633 |
+| fast, low-power | 16.18 (8.88, 13.53) | 8.192 ms | 0.030 | 0.712270 / 0.712573 |
 
-resolution_fast (100 mK) and resolution_lp (30 mK) are met at tt, and the stretch row (10 mK) is missed,
-because the sensor's flicker noise alone gives 13 mK (doc/design-notes.md, "Resolution: the sensor's
-flicker noise is most of it"). model_agreement (0.3 %FS) is met at tt at both speeds (0.030 and 0.055 %FS). The slow and fast
-corners have not been run with the model bench. The bench's block runs alone were run at slow and fast,
-low-power, outside signoff on the bench's own decks with signoff's headers for those corners: each
-converged, and the model gave 13.6 and 16.2 mK there.
+resolution_fast (100 mK) and resolution_lp (30 mK) are met at every corner, and the stretch row (10 mK)
+is missed, because the sensor's flicker noise alone gives 12 to 14 mK (doc/design-notes.md,
+"Resolution: the sensor's flicker noise is most of it"). model_agreement (0.3 %FS) is met at every
+corner and both speeds (0.006 to 0.055 %FS).
 
-Noise at tt, 27 C, low-power, per sample at dVbe (estimate): sensor 33 uV, preamp kT/C 46 uV, preamp OTA
-65 uV, int1 kT/C 32 uV, int1 OTA 33 uV, total 98 uV, against the architecture's budget of 90 uV. The
+Noise at tt, 27 C, low-power, per sample at dVbe (estimate, CI run): sensor 33 uV, preamp kT/C 46 uV,
+preamp OTA 65 uV, int1 kT/C 32 uV, int1 OTA 33 uV, total 98 uV, against the architecture's budget of
+90 uV (110 uV at tt, fast speed, 142 uV at fast, fast speed). The
 preamp's gain error from its OTA is -0.149 % there (-0.158 % at fast speed), and its settling error
 1.6e-5 %.
 
 ![noise estimates](doc/model_noise_tt_lp.png)
 
-The plot was made with `build/venv/bin/python benches/model_plot.py
-build/model_tt_0/spec/model/tt_speed_0.0 doc/model_noise_tt_lp.png "..."` from that low-power run.
+The plot was made with `build/venv/bin/python benches/model_plot.py DIR doc/model_noise_tt_lp.png "..."`
+from the folder of a run of `signoff sim signoff/sonde.toml model --corner tt --at speed=0 --samples 0`
+on commit d8a36c9 (the same noise terms as the CI run's, to the microvolt).
 
 The planted fault tests/faults/preamp_c1_unit.patch (C1's units drawn at 1.566 um for 15.66 um) is
 caught by the model bench: on a patched clone of commit 80fe883, `signoff sim signoff/sonde.toml model
@@ -216,6 +191,53 @@ held operating point's agree within 0.3 uV), slewing and the gain's change over 
 settle bench's gain error moves by 0.03 % from -40 to 125 C), the reference's sampling through 50 ohm
 (0.05 %FS in the architecture's budget), int2's and the comparator's noise (both shaped by the loop),
 the OTAs' flicker (the preamp's is cancelled by CDS) and mismatch, since the bench runs nominal devices.
+
+### The other benches
+
+| Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
+|---|---|---|---|---|
+| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.101, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.911 to 10.101 | 9.8 to 10.2 | 0.099 | 2 to 6, 160 |
+| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, low-power; 0.147 to 0.161 C | 0.5 C | 0.34 C | 16 to 20, 6 |
+| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.7 | 55 deg | 6.1 deg | 124 to 153, 6 |
+| pm_preamp, pm_int1, pm_int2 (worse phase) | 73.6, 63.6 and 58.1 deg, all at fast, fast speed | 55 deg | 3.1 deg | (same runs) |
+| pm_bias (the core current's loop) | 73.7 deg at slow, low-power | 55 deg | 18.7 deg | (same runs) |
+| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 2.08, 1.81, 7.14 (fast, low-power), 5.69 and 0.0092 mV | 10 mV | 2.9 mV | (same runs) |
+| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 56.65 us at slow, low-power; 18.3 to 56.65 us | 100 us | 43 us | 360 to 569, 6 |
+| rstb_in_reset (startup bench, from 0.8 V of supply) | 17.0 mV at slow, low-power; 0.012 to 17.0 mV | 250 mV | 233 mV | (same runs) |
+| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 111 to 129, 2 |
+| core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
+| core_i2 (the same, tt) | 40.50 uA | 36 to 44 uA | 3.5 uA | seconds |
+
+The preamplifier's gain error is inside the architecture's 0.25 % at every point measured: -0.16 to
+-0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C, low-power, and both
+1.62 V, 125 C crossings, schematic with the drawn core extracted; doc/design-notes.md).
+
+### CI's time
+
+CI took 5134 s: signoff/sonde.toml's spec stage 3675 s and its three planted faults 1406 s (the model
+fault runs the model bench again, with its own chain run, at each corner at low-power). Read from the run
+folders' file times, the stage's 200 runs added up to 27162 s of wall time on eight cores (3395 s if
+packed perfectly): chain 16823 (12 runs of 892 to 2278 s; signoff runs tt, 27 C twice at each speed, once
+for each of its two chain rows, on the same deck), model 5594 (6 runs, each with its own chain run),
+startup 2737, stability 825, ratio 505, flow 330, settle 240, residual 105 and logic 3. signoff starts
+runs in the order of the locked rows, so the model's runs start once the chain's first wave is done. The
+same chain deck takes more CPU while eight chains share the machine: 1463 to 1477 s at tt, 27 C, fast
+speed in the chain bench's first wave, 908 s in the model bench's run later.
+
+Every clocked bench pays the clock generator's edges, and the tt, -40 C chains take a third more
+timepoints than at 27 C. The clock generator variants and the solver settings tried against that, and
+why none was taken, are in doc/design-notes.md ("CI over 45 minutes"). Every planted fault was caught in
+this run: the sensor loop's compensation at a tenth of its width fails pm_loop, the preamplifier's C1
+units drawn a tenth as wide fail resolution_lp, the decimator's combs taken one clock late fail
+logic_bench, and M1's gate taken to the g2 track fails the core's LVS.
+
+Other figures:
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Crossings (ff at 1.62 V, 125 C; passives against transistors) | every row met: ratio, settle, stability and startup on the final circuits (signoff sim benches/crossings.toml on e635993), the chain at 0.217 to 0.259 %FS at both 1.62 V, 125 C points with the plated flops (on d4a81a7, before the OTA's speed switch): doc/crossings.md | the runs named in doc/crossings.md | schematic, drawn core extracted |
+| Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 (the previous core) | schematic, drawn core extracted |
+| Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
 ## Commands
 

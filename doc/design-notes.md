@@ -788,8 +788,11 @@ Tried, each counted on that deck (timepoints a period at -40 C / 27 C; Newton it
   voltages move less than the tolerance, which a microvolt settle needs. Neither is in [spice].
 
 What would cut CI's time is fewer timepoints at each edge of the clock generator at every temperature, or
-fewer devices switching with it (its 7 flops are 189 of the chain's 694 MOSFETs); the model bench's
-chain runs to come, six of them, need that room too.
+fewer devices switching with it (its 7 flops are 189 of the chain's 694 MOSFETs). With the model bench
+and its planted fault in (CI run of bc5854c), CI took 5134 s: the model bench runs its own chain at each
+corner and speed (six more chains), and its fault runs three more at low-power after every other run.
+Tying the seven flops' clocks low in the clock generator's hand deck changed its count little (176 / 208
+a period, Newton iterations -19 % at -40 C), so the timepoints come from the phase generation itself.
 
 ## Decimator over its current budget at the first routing
 

@@ -11,15 +11,15 @@ has been run so far, and says so where nothing has.
 | R3 pfet_01v8 pair has no headroom cold | pfet_01v8_lvt pair in cells/sensor_core.spice; ratio row at slow, -40 C; startup row; ratio bench prints headroom_mv | Ratio bench at slow, -40 C, 40 seeds (signoff sim ratio --corner slow, schematic): ratio 9.9964 +/- 3 x 0.059, within 9.8 to 10.2; the tail mirror's Vsd less vdsat is 108 mV on average and 73 mV at the worst seed. |
 | R4 AC benches without an operating point | stability bench: held phase, capacitor-only nodes anchored to the transient, Tian loop breaking, cm_mismatch_*_mv with project rows failing above 10 mV, a common-mode kick for each CMFB loop | CI run of signoff run (schematic): mismatch 0.01 to 4.6 mV at tt and fast; 24 to 387 mV at slow for preamp, int1 and int2, whose phases do not settle there (V3), so those three rows stand in signoff/pending. The anchors are 1 kohm in series with 1 MH in the held operating point instead of 1 Tohm: at 1 Tohm, switch leakage and gmin pulled the nodes 0.1 to 0.18 V off. |
 | R5 zero-current state of the sensor loop | phases running from power-up (cells/clkgen.spice), the loop OTA's CMFB free from rstb (cells/sensor_loop.spice), bias start-up (cells/bias.spice); startup bench (10 us and 1 ms ramps, clock 50 us late, speed toggle) | CI run on 28f0895: met at every corner and speed, 8.2 to 26 us. The 1 ms ramp case starts its clock at 900 us, 90 % of the way up. |
-| R6 speed change in mid-conversion | clkgen restarts on a change of spd; startup bench speed toggle; logic bench | CI run: the legs recover within 7.9 to 40.8 us of a speed toggle at every corner. Logic bench (signoff sim logic, RTL): the restarts case gives every code of the model and no valid before the third conversion after each restart. |
+| R6 speed change in mid-conversion | clkgen restarts on a change of spd; startup bench speed toggle; logic bench | CI run on bc5854c: the legs recover within 7.9 to 40.8 us of a speed toggle at every corner (startup bench); the logic bench's restarts case gives every code of the model and no valid before the third conversion after each restart (0 of 54 codes failed, RTL). |
 | R7 ratio budget worked at 27 C | ratio row at slow, -40 and 125 C, both speeds, 40 seeds; ratio bench prints drop_mv | CI run on 28f0895: met, worst bound 9.838 (slow, -40 C, fast speed). I2 R2 averages 214.6 mV at slow, -40 C (signoff sim ratio, drawn core). The loop offset sigma is still about 1 mV against 0.6 mV. |
 | R8 preamp the slowest settler | preamp OTA biased at 90 uA; settle bench prints preamp_err_pct | Settle bench at slow, 125 C (signoff sim settle, schematic): int1 0.000015 %, preamp 0.017 % at fast speed; int1 0 %, preamp 0.00006 % at low-power. The same bench at slow, -40 C gives 12.3 % (V3). |
 | R9 int1 offset missing from the budget | mismatch run of the chain's density offset over seeds (make offset-mismatch) | `make offset-mismatch` on commit 41d1761 (signoff sim chain at tt, 27 C, fast speed, seeds 1 to 10, drawn core extracted, every other block schematic): density offset -0.207, -0.275, -0.212, +0.021, -0.056, +0.224, +0.308, -0.231, -0.618 and +0.586 %FS; mean -0.046 %FS, standard deviation 0.345 %FS. Two seeds exceed the 0.5 %FS of the chain rows, which are judged on nominal devices. The spread is untrimmed offset, which the two-point trim removes; by design review R9, 0.8 mV of int1 offset alone gives 0.18 %FS. The comparator disagreed with int2's held sign beyond 5 mV in 0 to 14 of about 240 cycles a seed, so comparator offset takes part in it. |
-| R10 CI time | .ci/run prints its wall time | 2095 s on a clean clone of 28f0895 with eight cores, under 45 minutes but past the 30-minute aim. The residual bench now takes held operating points (16 s a point instead of about 1100 s). |
-| S1 decimator needs spd and rstb | sonde's spd and rstb pins, loaded in the chain bench | The chain runs with both pins loaded. The logic bench drives spd and rst_n as those pins change, and 0 of 54 codes fail (signoff sim logic, RTL). |
+| R10 CI time | .ci/run prints its wall time | CI run on bc5854c: 5134 s on eight cores, past the 30-minute aim; where the time goes is under W6. |
+| S1 decimator needs spd and rstb | sonde's spd and rstb pins, loaded in the chain bench | The chain runs with both pins loaded. The logic bench drives spd and rst_n as those pins change, and 0 of 54 codes fail (CI run on bc5854c, RTL). rstb rose 0.66 to 1.47 ns after clk's rising edge in the CI run's chain decks, above the 0.5 ns that the flow's hold checks assume. |
 | S2 integrators' margin in the holding phase | stability bench in both phases | pm_int1 73.9 to 80.5 deg and pm_int2 69.4 to 73.6 deg, the worse phase, at every corner and speed (holding phase the worse at tt); slow figures stand on operating points that miss R4's 10 mV. |
 | S3 ratio and residual at one speed | locked ratio and residual rows at both speeds | CI run on 28f0895 (drawn core extracted): ratio met at both speeds (worst bound 9.838); residual met at every corner and both speeds (0.310 to 0.459 C). |
-| S4 supply rows without the decimator | chain bench adds the decimator's budget to idd_ua | 337.5 uA fast and 131.0 uA low-power at tt, 27 C, with 10 and 3 uA budgeted for the decimator. The routed decimator draws 6.44 and 1.64 uA (flow bench, typical Liberty); the chain bench still adds the budget. |
+| S4 supply rows without the decimator | chain bench adds the decimator's budget to idd_ua | CI run on bc5854c: 351.4 uA fast and 145.7 uA low-power at tt, 27 C, each with the routed decimator's 6.44 and 1.64 uA (flow bench, typical Liberty, flow/decimator_current.csv); the flow bench's fresh report agreed with that file within 0.03 %. |
 | V1 chain cost | chain bench: timepoints_per_period and tran_cpu_s; project row chain_timepoints | CI run on 28f0895: 185.5 to 201.1 timepoints a period, 257 and 265 at tt, -40 C; chain_timepoints missed at slow, low-power (200.8). 727 to 1341 s of CPU a chain run with runs sharing the machine (README). |
 | V2 sampling instant | tests/test_density.py (synthetic edge kick); chain bench's emitter_settle_uv | pytest passes; the kick that the 50 % instant reads (about 180 uV) is absent at the new instant. dVbe at tt, 27 C reads 60.73 mV. |
 | V3 switches at slow | chain_corners at slow; settle bench | lvt switches (doc/design-notes.md). settle at slow, -40 C, fast speed: 3.2e-5 % (was 12 %), plate errors under 1 uV (signoff sim settle). CI run on 28f0895: slow, low-power 0.159 %FS (was 0.61); slow, fast speed gives no figure (the chain restarts itself, signoff/pending), and a hand run past the restart gave 0.071 %FS (was 18.35). cm_mismatch at slow 1.4 to 4.6 mV (was 24 to 387). |
@@ -32,4 +32,4 @@ has been run so far, and says so where nothing has.
 | W3 rstb rising with rst_n low | asynchronous clear of the reset synchroniser, and rst_n as an input of rstb's gate; startup bench's rstb_in_reset_mv and project row rstb_in_reset; function_tt | CI run on f1c9461: rstb_in_reset 0.012 to 17.0 mV at every corner and speed (limit 250); function_tt met at all six points with one release each (0.099 to 0.142 %FS). The CI run on 3429a76 gave 0.018 to 28.6 mV and function_tt met too. |
 | W4 chain restarting itself at slow | the clock generator's own flops with junction areas and a 12 fF plate on each storage node, rst_n in rstb's gate; chain_corners at slow on the CI deck and on it with its stop moved; every chain point | Hand runs on d4a81a7 (signoff sim chain, --samples 0): one release at all 10 CI points and at the four 1.62 V, 125 C crossing points; the slow, fast speed CI deck and the same deck with its stop moved by 3 ns each gave 0.1185 %FS (62594 and 62634 timepoints, 1163 and 1158 s). CI run on a clean clone of f1c9461: chain_corners met at all six points, slow 0.110 and 0.088 %FS, one release in each of the 12 runs; rstb_in_reset 0.012 to 17.0 mV. |
 | W5, P1 loop leaving its range at ff, 1.62 V, 125 C | gate_cm_mv from the ratio and core benches; ratio row; pm_bias and op_mismatch_bias rows; startup row | Drawn core extracted: gates at 398 to 400 mV (slow, core bench), 1058 to 1060 mV (fast), 729 mV (ff, 1.62 V, 125 C, make crossings; 176 before, ratio 10.000, was 9.843), 588 mV (ss, 1.62 V, 125 C, low passives, signoff sim ratio on 6e241ee); slow, 125 C seeds 568 to 669 mV (CI). CI run on 3429a76: pm_bias 73.7 to 76.5 deg, op_mismatch_bias under 0.011 mV, startup 11 to 50.05 us. |
-| W6 CI time | chain reset released at 40 us; the README's bench table with each bench's time | CI run on f1c9461: 2997 s, past the 45 minutes aimed at; the 12 chain runs took 1001 to 2196 s of transient CPU each, the tt, -40 C ones (251 and 260 timepoints a period) the longest, and the planted fault's run (223 s) comes last. A DAC decode that cut the -40 C runs by 5 % was tried and not kept (it took slow, low-power over 200 timepoints a period). |
+| W6 CI time | chain reset released at 40 us; the README's bench table with each bench's time | CI run on bc5854c: 5134 s, past the 45 minutes aimed at; spec stage 3675 s (12 chain runs 892 to 2278 s each, six model runs with their own chain runs 898 to 995 s), planted faults 1406 s (the model fault runs three more chains). Three tries to cut the chain's cost (clock generator variants, solver settings; doc/design-notes.md, "CI over 45 minutes") were not kept. A DAC decode that cut the -40 C runs by 5 % was tried before and not kept. |
