@@ -106,24 +106,22 @@ def model_runs(build):
     return runs
 
 
-def spread(numbers):
-    return min(numbers), max(numbers)
+def over_corners(runs, speed, figure):
+    """Least, typical (tt, 27 C) and greatest of one chain figure at one speed."""
+    numbers = [run[figure] for (c, s, t), run in runs.items() if s == speed]
+    return min(numbers), runs[("tt", speed, 27.0)][figure], max(numbers)
 
 
 def table(rows, runs, models, decimator):
     lines = ["| Parameter | Conditions | Min | Typ (fast / low-power where two) | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for speed, name in SPEEDS.items():
-        errors = [run["density_err_pct"] for (c, s, t), run in runs.items() if s == speed]
-        typical = runs[("tt", speed, 27.0)]["density_err_pct"]
-        low, high = spread(errors)
+        low, typical, high = over_corners(runs, speed, "density_err_pct")
         lines.append(f"| Density error \\|mu - 8 dVbe/Vref\\| | {name}, every corner, tt at -40, 27, 125 C | "
                      f"{low:.3f} | {typical:.3f} | {high:.3f} | %FS | schematic, drawn core extracted |")
         lines.append(f"| The same in temperature (1 %FS = {0.01 / PER_KELVIN:.2f} K) | {name} | {low * 0.01 / PER_KELVIN:.2f} | "
                      f"{typical * 0.01 / PER_KELVIN:.2f} | {high * 0.01 / PER_KELVIN:.2f} | K | schematic, drawn core extracted |")
     for speed, name in SPEEDS.items():
-        currents = [run["idd_analog_ua"] for (c, s, t), run in runs.items() if s == speed]
-        typical = runs[("tt", speed, 27.0)]["idd_analog_ua"]
-        low, high = spread(currents)
+        low, typical, high = over_corners(runs, speed, "idd_analog_ua")
         lines.append(f"| Supply current, analog and clocking | {name}, every corner | {low:.1f} | {typical:.1f} | "
                      f"{high:.1f} | uA | schematic, drawn core extracted |")
     for speed, name in SPEEDS.items():
