@@ -254,6 +254,15 @@ Run the decimator's logic bench (about 5 s) or its flow (about 6.5 minutes on on
     signoff sim signoff/sonde.toml logic
     signoff sim signoff/sonde.toml flow
 
+Route the decimator again and rewrite flow/decimator_current.csv, the current that the supply rows add
+(the flow bench in CI fails if a fresh report is more than 10 % off it):
+
+    make decimator-flow
+
+Write the datasheet's characteristics table and plots from the last `make test` (build/signoff/sonde):
+
+    make datasheet RUN="CI run of commit ..."
+
 Regenerate the logic bench's cases after a change of the model:
 
     python3 benches/logic_cases.py
