@@ -40,7 +40,7 @@ once a conversion, with R = 1024 at the fast speed and 2048 at low-power, and a 
 from the third conversion after each restart. doc/decimator.md is its datasheet. Its bit-true reference
 is model/sonde/sinc3.py. benches/logic_cases.py runs the behavioural loop at fixed inputs and seeds and
 writes the bitstreams and reference codes into tests/cases/, which the logic bench reads. The flow bench
-(flow/flow.py) takes it through the kit's stock OpenROAD flow on sky130hd, one core, in about 6.5 minutes.
+(flow/flow.py) takes it through the kit's stock OpenROAD flow on sky130hd, one core, in 330 s of wall time in the CI run of bc5854c.
 
 ## Layout
 
@@ -72,7 +72,7 @@ integration, klu, ngspice's default tolerances, one thread a run. signoff/sensor
 SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both speeds, core_i2 at tt, its planted
 layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: 29 of its 30 rows were met, and the one
 that failed, chain_timepoints, is on the pending list; its three planted faults were caught. CI took
-5134 s of wall time, past the 45 minutes aimed at (below, "CI's time").
+5134 s of wall time, past the 45 minutes aimed at and the specification's 30-minute aim (below, "CI's time").
 
 ### The whole chain
 
@@ -249,7 +249,7 @@ it reads, and writes doc/chain_tt_fast.png with the integrators and the bitstrea
 
     make convert
 
-Run the decimator's logic bench (about 5 s) or its flow (about 6.5 minutes on one core):
+Run the decimator's logic bench (about 5 s) or its flow (330 s on one core in the CI run of bc5854c):
 
     signoff sim signoff/sonde.toml logic
     signoff sim signoff/sonde.toml flow

@@ -129,4 +129,5 @@ The sensor core is drawn (165.2 by 215.3 um); the other blocks are schematic.
 ## Open in this release
 
 - The decimator's Liberty corners reach 100 C and 1.95 V (slow at 1.60 V), not the IP's 125 C and 1.98 V.
-- Resolution at low-power is 14 to 16 mK (model), short of the specification's stretch aim of 10 mK.
+- Resolution at low-power is 13.6 to 16.2 mK (model, CI run of commit bc5854c), short of the
+  specification's stretch aim of 10 mK.

@@ -82,11 +82,15 @@ low-power clock, four times slower, is covered too. A tighter period would buy n
 the flow upsize cells and spend current. bs changes a few ns after clk falls, so it is timed from the
 falling edge, with 110 ns allowed for a duty cycle of up to 60 % and the bs flop's delay. rst_n and spd
 leave the clock generator at most 10 ns and at least 0.5 ns after the rising edge. The 0.5 ns is an
-estimate of the clock generator's fastest path and sets the hold and removal checks, which the flow meets
+estimate of the clock generator's fastest path and sets the hold and removal checks (in the chain decks
+of the CI run of bc5854c, schematic, rstb rose 0.66 ns after clk's 50 % point at fast, 0.86 to 0.88 ns at
+tt and 1.46 to 1.47 ns at slow), which the flow meets
 with delay cells on both inputs. Every cell and net is derated by 5 %, early and late, and the flow
 repairs hold to a margin of 0.2 ns at both corners.
 
 ## Results
+
+Every figure below was printed the same by the CI run of bc5854c (`bash .ci/run` on a clean clone).
 
 Logic (RTL in Icarus with the kit's clock-gate model, `signoff sim signoff/sonde.toml logic`):
 

@@ -761,8 +761,10 @@ the startup runs (330 to 554 s) start last, after the chain's second wave, and f
 runs the chain at tt, 27 C twice at each speed (once for chain_corners, once for function_tt's 27 C; the
 two decks are the same), some 2200 s of the 15521.
 
-Every clocked bench pays the clock generator's edges. The clock generator alone (hand deck of the clock
-generator with 100 fF a phase, tt, 1.8 V, counted from 20 to 30 us) takes 173 timepoints a period at
+Every clocked bench pays the clock generator's edges. The clock generator alone (a hand deck written for this,
+not one signoff wrote: the clock generator with 100 fF a phase, tt, 1.8 V, counted from 20 to 30 us, run
+without signoff's start-up file except in the bypass comparison, so none of its counts is a row's
+figure) takes 173 timepoints a period at
 27 C and 219 at -40 C, of the chain's 190 and 255: the extra points at -40 C are the four late phase
 events (the late copy falling some 8 ns after each clock edge, the other phase rising some 17 ns after),
 which at -40 C the solver crosses in steps of about 25 ps and at 27 C in steps of 60 to 300 ps. The
