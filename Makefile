@@ -20,10 +20,21 @@ $(PY): pyproject.toml
 
 setup: $(PY)
 
-# one conversion window of the whole chain at tt, 27 C, fast speed: density, temperature and a plot
+# One window of the whole chain at tt, 27 C, fast speed (benches/convert.toml: the chain bench with no
+# row): its progress while it runs, then the density, the temperature read and doc/chain_tt_fast.png. It
+# fails only when the run fails.
+CONVERT_RUN := build/convert/spec/chain/tt
 convert: $(PY) layout
-	signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27
-	$(PY) benches/chain_plot.py build/signoff/sonde.sim.chain/spec/chain/tt_speed_1.0_temp_27.0 doc/chain_tt_fast.png "tt, 27 C, fast speed"
+	rm -rf build/convert build/convert.log
+	@signoff sim benches/convert.toml chain --out build/convert > build/convert.log 2>&1 & pid=$$!; \
+	shown=0; while kill -0 $$pid 2>/dev/null; do \
+	  sleep 10; if [ -f $(CONVERT_RUN)/command.log ]; then \
+	    lines=$$(grep -c '^chain: ' $(CONVERT_RUN)/command.log); \
+	    if [ $$lines -gt $$shown ]; then grep '^chain: ' $(CONVERT_RUN)/command.log | tail -n +$$((shown + 1)); shown=$$lines; fi; \
+	  fi; done; \
+	wait $$pid; status=$$?; cat build/convert.log; exit $$status
+	@grep -E '^(density|density_expected|temp_read_c|agreement_pct) = ' $(CONVERT_RUN)/command.log
+	$(PY) benches/chain_plot.py $(CONVERT_RUN) doc/chain_tt_fast.png "tt, 27 C, fast speed"
 
 # sensor core layout from the kit's device generators, and its plot
 # The old GDS goes first, so that a script that stops early leaves none behind.

@@ -1,4 +1,7 @@
-"""Model bench: the model's block runs, its resolution, and its agreement with the whole chain."""
+"""Model bench: the model's block runs at one corner and speed, and its resolution through sinc3.
+
+The chain bench (benches/chain.py) runs the same block runs and judges the model's agreement on its own
+whole-chain run."""
 
 import os
 import re
@@ -9,9 +12,7 @@ import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import chain_figures  # noqa: E402
 from sonde import blocks, chain, density, sinc3  # noqa: E402
 
 CONVERSIONS = 32
@@ -253,32 +254,6 @@ def run(folder, name, text):
     return run.stdout, cpu
 
 
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                         "sky130_fd_sc_hd.spice")
-PARENTS = ("sensor_loop", "sensor", "preamp", "modulator", "sonde")
-
-
-def kit_cells(netlist):
-    """The kit's standard cells that the parents use and the leaves' netlist does not define."""
-    with open(netlist) as handle:
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
-    used = set()
-    for cell in PARENTS:
-        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
-            used.update(re.findall(r"\bsky130_fd_sc_hd__\w+", handle.read()))
-    wanted = used - defined
-    with open(KIT_CELLS) as handle:
-        library = handle.read()
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", library, re.MULTILINE | re.DOTALL | re.IGNORECASE):
-        if match.group(1) in wanted:
-            found[match.group(1)] = match.group(0)
-    missing = wanted - set(found)
-    if missing:
-        sys.exit(f"model: no kit cell {sorted(missing)}")
-    return "\n".join(found[name] for name in sorted(found)) + "\n"
-
-
 def read_cells():
     cells = {}
     for cell in ("preamp", "modulator", "ota"):
@@ -287,19 +262,11 @@ def read_cells():
     return cells
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-    speed = int(round(float(os.environ["SIGNOFF_SPEED"])))
+def block_parameters(folder, header, netlist, temp_c, vdd, speed):
+    """The model's block runs at this corner and speed: its parameters, and figures of each block."""
     period = 1e-6 if speed == 1 else 4e-6
     ratio = sinc3.RATIOS[speed]
-    print(f"model: {corner}, {temp_c} C, speed {speed}", flush=True)
     cpu = {}
-
     # capacitors: every size that the model's groups use, at this corner
     cells = read_cells()
     sizes = blocks.geometries(cells)
@@ -392,6 +359,18 @@ def main():
     figures["sensor_white_nv_rthz"] = 1e9 * np.sqrt(sensor_white_density)
     for name, value in cpu.items():
         figures[f"cpu_{name}_s"] = value
+    return parameters, figures
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    speed = int(round(float(os.environ["SIGNOFF_SPEED"])))
+    print(f"model: {corner}, {temp_c} C, speed {speed}", flush=True)
+    parameters, figures = block_parameters(folder, header, netlist, temp_c, vdd, speed)
     print("model: every noise_ figure and the resolution are estimates from .noise", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -399,32 +378,18 @@ def main():
     # resolution over full conversions through the bit-true sinc3 (noise from .noise: an estimate)
     resolution, white, flicker = chain.resolution_k(parameters, CONVERSIONS, SEEDS)
     print(f"conversions = {CONVERSIONS * len(SEEDS)}")
-    print(f"conversion_ms = {1e3 * ratio * period:.6g}")
+    print(f"conversion_ms = {1e3 * parameters.ratio * parameters.period:.6g}")
     print(f"resolution_white_mk = {1e3 * white:.6g}")
     print(f"resolution_flicker_mk = {1e3 * flicker:.6g}")
     print(f"resolution_mk = {1e3 * resolution:.6g}", flush=True)
 
-    # the whole chain on transistors, as benches/chain.sp builds it and benches/chain_figures.py reads it
-    with open(os.path.join(ROOT, "benches", "chain.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    kit = os.path.join(folder, "kit_cells.spice")
-    with open(kit, "w") as handle:
-        handle.write(kit_cells(netlist))
-    deck = f"{title}\n.include {header}\n.include {netlist}\n.include {kit}\n{body.replace('$ROOT', ROOT)}"
-    text, cpu["chain"] = run(folder, "chain", deck)
-    wave = chain_figures.load(os.path.join(folder, "chain.dat"))
-    integrators = chain_figures.load(os.path.join(folder, "chain_integrators.dat"), chain_figures.INTEGRATOR_COLUMNS)
-    transistors = chain_figures.figures(wave, integrators, vdd, speed)
-    print(f"cpu_chain_s = {cpu['chain']:.6g}")
-    print(f"chain_density = {transistors['density']:.6g}")
-    print(f"chain_dvbe_mv = {transistors['dvbe_mv']:.6g}")
 
-    # the model over the same window from a restart, noise-free as the transient is
+def agreement(parameters, transistors):
+    """The model's density over the chain's window from a restart, noise-free as the transient is, and
+    its distance from the transistors' density in % of full scale."""
     bits = chain.bitstream(parameters, density.SETTLE_CYCLES + density.WINDOW_CYCLES)
     modelled = density.weighted(bits)
-    print(f"model_density = {modelled:.6g}")
-    print(f"model_density_ideal = {8 * dvbe / vref_pin:.6g}")
-    print(f"agreement_pct = {100 * abs(modelled - transistors['density']):.6g}")
+    return modelled, 100 * abs(modelled - transistors)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 def offsets(folder):
     """Signed density offset (%FS) of each sample run under folder, by sample number."""
     found = {}
-    for log in glob.glob(os.path.join(folder, "*_sample_*", "post.log")):
+    for log in glob.glob(os.path.join(folder, "*_sample_*", "command.log")):
         sample = int(re.search(r"_sample_(\d+)$", os.path.dirname(log)).group(1))
         with open(log) as handle:
             values = re.findall(r"^density_offset_pct = (\S+)$", handle.read(), re.MULTILINE)

@@ -13,7 +13,7 @@ def write_samples(root, values):
     for sample, text in values.items():
         folder = root / f"tt_speed_1.0_temp_27_sample_{sample}"
         folder.mkdir()
-        (folder / "post.log").write_text(text)
+        (folder / "command.log").write_text(text)
 
 
 def test_signed_offsets_are_read_by_sample(tmp_path):
