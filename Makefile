@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup convert layout test pytest signoff lock clean crossings offset-mismatch datasheet decimator-cases decimator-logic decimator-flow
+.PHONY: setup convert full-conversion layout test pytest signoff lock clean crossings offset-mismatch datasheet decimator-cases decimator-logic decimator-flow
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,14 @@ setup: $(PY)
 convert: $(PY) layout
 	signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27
 	$(PY) benches/chain_plot.py build/signoff/sonde.sim.chain/spec/chain/tt_speed_1.0_temp_27.0 doc/chain_tt_fast.png "tt, 27 C, fast speed"
+
+# the whole chain and the decimator's RTL in one ngspice run (d_cosim on Icarus) through the first valid
+# code at tt, 27 C, fast speed, the code checked against the bit-true sinc3 on the run's own bitstream.
+# Some three hours of CPU on one core. CLOCKS=N stops it N clock periods after the reset pin's release,
+# to check the connections in minutes.
+CLOCKS ?=
+full-conversion: $(PY) layout
+	SONDE_FULL_CONVERSION_CLOCKS=$(CLOCKS) signoff sim benches/convert.toml full_conversion --corner tt --out build/full_conversion$(if $(CLOCKS),_$(CLOCKS))
 
 # sensor core layout from the kit's device generators, and its plot
 # The old GDS goes first, so that a script that stops early leaves none behind.
