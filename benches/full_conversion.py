@@ -26,7 +26,7 @@ ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, HERE)
 
-import model as model_bench  # noqa: E402  (benches/model.py: the kit cells that the parents use)
+import chain as chain_bench  # noqa: E402  (benches/chain.py: the kit cells that the parents use)
 from sonde import density, sinc3  # noqa: E402
 
 RTL = [
@@ -112,7 +112,7 @@ def deck(folder, header, netlist, vvp, vdd, clocks):
         fail("benches/chain.sp no longer instantiates sonde as this bench expects")
     kit = os.path.join(folder, "kit_cells.spice")
     with open(kit, "w") as handle:
-        handle.write(model_bench.kit_cells(netlist))
+        handle.write(chain_bench.kit_cells(netlist))
     digital = DIGITAL.format(half=f"{vdd / 2:.6g}", codes=" ".join(CODE_NODES), vvp=vvp, clocks=clocks,
                              analog=" ".join(ANALOG), events=" ".join(EVENT_NODES))
     text = (f"{title}, with the decimator's RTL through d_cosim\n.include {header}\n.include {netlist}\n"
