@@ -109,9 +109,11 @@ crossings: $(PY) layout
 	! grep -v "^0 " build/crossings/status
 
 # the whole chain's density offset over ten mismatch seeds at tt, 27 C, fast speed (design review R9)
-# signoff sim exits non-zero when a seed misses a row; every seed must still give its offset
+# signoff sim exits non-zero when a seed misses a row; every seed must still give its offset. JOBS=N runs
+# N seeds at once (all cores by default).
+JOBS ?=
 offset-mismatch: $(PY) layout
-	-signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27 --samples 10 --out build/offset_mismatch
+	-signoff sim $(CONFIG) chain --corner tt --at speed=1 --at temp=27 --samples 10 $(if $(JOBS),-j $(JOBS)) --out build/offset_mismatch
 	$(PY) benches/offset_spread.py build/offset_mismatch/spec/chain 10
 
 lock:
