@@ -8,7 +8,8 @@ with simulations of its own (V1 to V7): the chain at tt, 27 C at both speeds, th
 single-block decks at slow and fast. Each case below held. The table gives its severity, the fix that
 went into the design (or that it still needs), and the test or run that covers it. Whether each test has
 been built and what it has shown is kept in doc/review.md. The corners landing was reviewed once more
-(W1 to W6, and P1 to P3 on its repairs).
+(W1 to W6, and P1 to P3 on its repairs), and the landing with the model and the decimator once more
+(X1 to X5).
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +223,50 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
      - The chain's reset is released at 40 us, once the bias and sensor are up, instead of at 100 us.
        The README prints each bench's CPU.
      - .ci/run's printed wall time; the README's bench table.
+   * - X1
+     - CI simulated the same chain points two and three times: 18 chain runs in the specification stage
+       for ten distinct points (tt, 27 C twice at each speed, and six more inside the model bench), and
+       three more under the model's planted fault.
+     - moderate
+     - The chain bench is a command bench (benches/chain.py): it runs benches/chain.sp once a point and
+       then the model's block runs at the same corner, and prints the model's agreement with that same
+       run. function_tt holds tt at -40 and 125 C and chain_corners every corner, so ten chain runs in
+       all. The model bench keeps its block runs and the resolution and runs no chain.
+     - .ci/run's printed wall time and each stage's time in the README; the chain runs counted from the
+       run's folders; the model's planted fault still fails resolution_lp.
+   * - X2
+     - At fast speed the emitters still move when the preamplifier samples them: 9.2 uV over the 100 ns
+       before the instant at slow and 5.4 uV at tt, 125 C, against R2's 1 uV. The density rows do not
+       see it, because the expected value takes the same samples; the reading does.
+     - moderate
+     - See doc/design-notes.md, "The emitters at fast speed": what was tried, and the drift's effect in
+       kelvin after the two-point trim.
+     - the chain bench's emitter_settle_uv at every chain point; the two runs named in that note.
+   * - X3
+     - The datasheet gave the density error in kelvin, which is not the reading's error, and no
+       accuracy as a user reads it; the spread over mismatch was last measured on the previous core.
+     - moderate
+     - A datasheet section on the reading: the code to temperature with its nominal constants, the error
+       before trim at every chain point (generated from the CI build), the spread over ten seeds on
+       today's circuit, and the residual after the two-point trim.
+     - doc/datasheet.py on the CI build; `make offset-mismatch`.
+   * - X4
+     - No run showed a decimated code from the transistors: the decimator was checked on the model's
+       bitstreams only, and the chain runs end before sinc3's first valid code.
+     - moderate
+     - `make full-conversion` runs the whole chain with the decimator's RTL in the same ngspice run
+       (d_cosim on Icarus) through its first valid code at tt, 27 C, fast speed, and checks that code
+       against the bit-true sinc3 on the run's own bitstream. It takes hours, so it is not in CI.
+     - that make target; its code, the check and its CPU in the README.
+   * - X5
+     - `make convert`, the README's main command, ran twelve minutes silent and then failed without its
+       plot, because `signoff sim --at speed=1` judged a low-power row on the fast-speed run.
+     - serious
+     - It runs the chain bench through a configuration of its own with no row (benches/convert.toml,
+       which shares signoff/sonde.benches.toml with the sign-off configuration), prints the chain's
+       progress every 5 % of the run, then the density and the temperature read, and writes the plot; it
+       fails only when the run fails.
+     - `make convert` on a clean clone with an empty HOME.
 
 Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
 ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a

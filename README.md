@@ -244,10 +244,24 @@ Other figures:
 The project needs `signoff`, the project's sign-off command, installed on the machine. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
-Run one conversion of the whole chain at tt, 27 C, fast speed. It prints the density and the temperature
-it reads, and writes doc/chain_tt_fast.png with the integrators and the bitstream:
+Set up a fresh machine and run the main job: one window of the whole chain at tt, 27 C, fast speed (the
+chain bench through benches/convert.toml, which holds no row). It builds the venv and the core's layout,
+prints the chain's progress every 5 % of the run (some 11 minutes on an idle machine), then the density,
+the density expected from 8 dVbe / Vref, the temperature read and the model's agreement, and writes
+doc/chain_tt_fast.png with the integrators and the bitstream. It fails only when the run fails:
 
     make convert
+
+Run the whole chain with the decimator's RTL in the same ngspice run (d_cosim on Icarus) through the
+first valid code, and check that code against the bit-true sinc3 on the run's own bitstream (some three
+hours on one core; `CLOCKS=60` stops it 60 clocks after the restart, to check the connections):
+
+    make full-conversion
+
+Run the whole chain over ten mismatch seeds at tt, 27 C, fast speed and print each seed's density offset
+and their spread (`JOBS=4` runs four seeds at once):
+
+    make offset-mismatch
 
 Run the decimator's logic bench (about 5 s) or its flow (330 s on one core in the CI run of bc5854c):
 
