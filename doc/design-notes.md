@@ -882,3 +882,17 @@ noise summary at 10 Hz (`noise v(e2, e1) vquiet lin 1 10 10 1`) puts nearly all 
 units' own flicker term of the kit's model; the loop OTA, the PMOS pair, the resistors and the bias add
 less than 1 % of its power. Flicker in a bipolar falls with emitter area at a given current, so more
 units per leg is the lever, at the cost of the drawn core's array.
+
+## Chain bench under mismatch: the model's comparator ramp is too narrow (open)
+
+`make offset-mismatch JOBS=4` on commit c2ea2a7 (signoff sim chain at tt, 27 C, fast speed, seeds 1 to
+10, schematic with the drawn core extracted) gave every seed's chain figures, but at seeds 1, 5, 6, 8 and
+10 the chain bench then stopped in the model's block runs: the comparator's offset run sweeps its input
+from -3 to 3 mV, and with the seed's mismatch the comparator decided both ends of the sweep against the
+input's sign (benches/model.py, blocks.comparator_offset), so the bench exited non-zero after printing the
+chain's figures and before the agreement. The chain's own figures are read from its log
+(benches/offset_spread.py), so the spread is whole. The same seeds' chains had 0 to 11 comparator
+decisions against int2's held sign beyond 5 mV, which is the same offset seen from the loop. Nominal
+devices, as CI runs them, read an offset of 0 and a band of 1.26 mV. Fix, not made: a wider sweep at the
+same slope (some 600 cycles for -9 to 9 mV) costs about a minute more of CPU in each of the chain and
+model benches' 16 runs in CI, for a figure that only the mismatch runs need.
