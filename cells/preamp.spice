@@ -19,19 +19,14 @@ XC2p xp outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XC2n xn outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * input plates: ap on e1 in ph2, on e2 in ph1; an the other way round
-* lvt transmission gates, 4/0.15 and 8/0.35 on e1: 2.5 to 3.4 kohm at 0.8 to 0.9 V, ss, 1.62 V, -40 C
+* lvt transmission gates, 4/0.15 and 8/0.35: 2.5 to 3.4 kohm at 0.8 to 0.9 V, ss, 1.62 V, -40 C
 * Regular-Vt gates of the same size reach 250 kohm there, where both emitters sit when cold.
-* The gates on e2 are narrower, 1.6/3.2. Each phase change moves C1's charge into both emitters, and e2
-* (re2 = re1 / 10) took it ten times faster than e1, so the plates' common mode jumped by some 4 mV and
-* the OTA's common-mode loop, slow when cold, pulled it back through C1 for 300 ns: at ss, -40 C e1
-* still moved 9 uV in the last 100 ns of ph2. The narrow gates add about re1 - re2 on the e2 side when
-* cold, so both plates settle alike and their common mode holds.
 XSa1n ap ph2 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSa1p ap ph2b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSa2n ap ph1 inp vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XSa2p ap ph1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XSb1n an ph2 inp vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XSb1p an ph2b inp vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XSa2n ap ph1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSa2p ap ph1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSb1n an ph2 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSb1p an ph2b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSb2n an ph1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSb2p an ph1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
