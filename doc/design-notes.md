@@ -882,3 +882,112 @@ noise summary at 10 Hz (`noise v(e2, e1) vquiet lin 1 10 10 1`) puts nearly all 
 units' own flicker term of the kit's model; the loop OTA, the PMOS pair, the resistors and the bias add
 less than 1 % of its power. Flicker in a bipolar falls with emitter area at a given current, so more
 units per leg is the lever, at the cost of the drawn core's array.
+
+## Emitters still moving at the end of ph2 at fast speed
+
+The chain bench's emitter_settle_uv is the emitters' move over the 100 ns before each of the
+preamplifier's sampling instants, worst over the window. The plan's budget is 1 uV. On commit fbc835b it
+read 9.22 uV at slow, fast speed (median 3.71) and 5.43 uV at tt, 125 C, fast speed (median 0.65), the CI
+run's figures to the last digit (signoff sim signoff/sonde.toml chain --corner slow --at speed=1 and
+--corner tt --at speed=1 --at temp=125, --samples 0; schematic, drawn core extracted). At low-power it
+reads 0.08 uV or less. The density rows do not see it, since their expected value uses the same samples.
+
+### Cause
+
+The hand decks are signoff's chain deck of fbc835b stopped 30 periods after the reset release, run with
+signoff's start-up file, with the sensor's, the preamplifier's and vcm's nodes saved, and judged as the
+chain bench judges, on 19 cycles from the fifth after the release. As drawn, the hand deck gave 8.93 uV at slow
+against the whole chain's 9.22, so the short run shows the same drift.
+
+Only e1 moves: 8.2 uV on average over the last 100 ns against 0.36 uV on e2, so dVbe moves by 7.9 uV.
+At each phase change C1's charge (C1 dVbe) goes into both emitters. e2 (re2 = re1 / 10, 0.9 pF of
+diodes and drains) takes it within a few ns, e1 within some 20 ns, so for the first 30 ns of ph2 the
+input plates' common mode stands 4.4 mV high. It couples through C1 into the OTA's inputs, which in ph2
+are tied to its outputs. The OTA's common-mode loop overshoots to -1.1 mV and returns with a time
+constant of about 70 ns at ss, -40 C, still 28 uV over the last 100 ns of ph2. That slope drives a
+current through C1 into both emitters, and e1 sits at re1 C1 (about 12 ns) times the slope: the tail
+of e1 follows the inputs' common mode throughout the last 300 ns. e2, with a tenth of the resistance,
+moves a tenth as far.
+
+| Hand deck, ss, 1.62 V, -40 C, fast speed | e1, worst (uV) | e1, mean (uV) | What it shows |
+|---|---|---|---|
+| as drawn | 8.93 | -8.24 | |
+| preamplifier fed from the emitters by ideal followers (diagnostic, not a circuit) | 0.97 | -0.91 | the sensor's own share |
+| input gates twice as wide (8/0.15, 16/0.35) | 7.46 | -6.86 | on-resistance is not the cause |
+| the preamp OTA's CMFB refreshed in ph1 instead of ph2 | 12.72 | -11.75 | the refresh in ph2 is not the cause |
+| the preamp OTA's vcmref through 200 kohm and 5 pF, or 1 Mohm and 10 pF (ideal) | 9.03, 9.00 | -8.18, -8.07 | vcm's own recovery is not the cause |
+| res_high_po (w = 1) in series with the two e2 gates, l = 12, 15, 18 um | 3.11, 0.99, 2.91 | -2.65, -0.40, +1.86 | balancing the plates' time constants removes the tail |
+| e2 gates narrower, 1.5/3 and 1.7/3.4 | 2.31, 1.21 | +1.92, -0.79 | the same with the gates alone |
+
+At tt, 125 C the same hand decks gave 5.30 uV as drawn, 8.25 uV with the 15 um resistor, 5.35 and
+5.34 uV with the 1.5/3 and 1.7/3.4 gates. Hot, the inputs' common mode has settled by the last 100 ns
+(1.8 uV over it as drawn), and e1's late motion follows the sensor loop instead: the loop's gates move
+apart by 1.0 mV some 40 ns into ph2 and swing back through 51 uV at 160 ns, which points to the loop's
+recovery from the step that C1's charge puts on M1's drain. The deck with ideal followers, which would
+show the sensor's own share when hot, was not run to its end. Neither the plates' balance nor the preamplifier's gates
+reach that part, and a resistor, whose value falls with temperature while re1 rises, overcorrects the
+plates there.
+
+### The narrower gates on the whole chain
+
+Commit dea1443 made the two gates that join the plates to e2 1.6/0.15 and 3.2/0.35. Whole chain
+(signoff sim signoff/sonde.toml chain --samples 0, and hand runs of the same deck with signoff's
+start-up file; schematic, drawn core extracted):
+
+| Run | emitter_settle_uv (median) | density_err_pct | Timepoints a period | idd_ua | Wrong decisions | rstb releases |
+|---|---|---|---|---|---|---|
+| slow, fast speed, fbc835b (--corner slow --at speed=1) | 9.22 (3.71) | 0.110 | 184.6 | 237.3 | 0 of 246 | 1 |
+| slow, fast speed, dea1443 (--corner slow --at speed=1 --at temp=-40) | 0.75 to 1.58 between restarts | no figure | 185.7 | no figure | no figure | 4 (44.5, 110.5, 205.5, 274.5 us) |
+| the same deck, stop moved by +3 and -3 ns (hand runs) | the same | no figure | 185.8, 185.6 | no figure | no figure | 4, at the same instants |
+| the same deck with the gates at 1.7/3.4, and its stop moved by +3 ns (hand runs) | 1.36 to 1.46 between restarts | no figure | 185.3, 185.4 | no figure | no figure | 2 (44.5, 130.5 us), both runs |
+| tt, 125 C, fast speed, fbc835b (--corner tt --at speed=1 --at temp=125) | 5.43 (0.65) | 0.123 | 187.4 | 433.8 | 0 of 246 | 1 |
+| tt, 125 C, fast speed, dea1443 | 5.87 (0.58) | 0.123 | 189.0 | 433.7 | 0 of 249 | 1 |
+| tt, 125 C, fast speed, gates at 1.7/3.4 (hand run) | 5.63 (0.62) | 0.123 | 188.6 | 433.6 | 0 of 247 | 1 |
+| tt, 27 C, low-power, dea1443 (--corner tt --at speed=0 --at temp=27) | 0.030 (0.009) | 0.132 | 204.5 | 145.7 | 0 of 243 | 1 |
+
+Between its restarts the slow chain met the budget nearly (e1 0.75 to 1.58 uV against 9.22), and the
+settle and stability benches held their rows on dea1443: settling 1.5e-4 % against 6.3e-5 % on
+fbc835b (limit 0.05 %), the preamplifier's error 0.033 against 0.030 % and its gain error -0.186 %
+unchanged (signoff sim settle --corner slow --at speed=1, 125 C); pm_int2 58.07 deg, pm_preamp 74.1 deg,
+pm_loop 61.1 deg and every common-mode mismatch under 4.2 mV at the fast corner, fast speed (signoff
+sim stability --corner fast --at speed=1). But the slow chain restarted in each of its five runs, 30 ns
+after a falling clock edge with the 1.6/3.2 gates and 2.5 ns after a rising one with 1.7/3.4, at the
+same instants when the stop moved. The smaller gates take 5 to 15 fF off each phase line, which moves the
+clock generator's edges. These restarts were not traced to a node, but the chain's earlier restarts at
+slow came from its flops falling inside one solver step (sections above). Until that is closed, a circuit that changes the phases' load cannot be
+signed at slow, and hot it bought nothing. The gates are back at 4/8 (commit 808102a), so the circuit
+is that of fbc835b again, and the budget stays missed at fast speed.
+
+### Effect on the reading
+
+The drift was taken at tt as a function of temperature from the whole chain at 125 C (fbc835b, above)
+and from hand decks at -40 and 27 C (the same deck at tt, 1.8 V, fast speed, stopped 22 periods after
+the release, 11 cycles judged from the fifth): e1 moved 1.00, 1.57 and 5.43 uV at worst, and dVbe 1.02, 0.94 and
+2.44 uV on average. dVbe rises into each sampling instant, so the sampled dVbe is short and the reading
+low, by at most the drift (198.4 uV/K of dVbe). A quadratic through the three temperatures, read at
+-40 to 125 C and trimmed at 0 and 100 C as the residual bench trims (two_point_trim in
+model/sonde/trim.py), gives:
+
+| dVbe error taken as | Before the trim, -40 / 25 / 125 C (mK) | After the trim, worst (mK) |
+|---|---|---|
+| tt: each point's worst emitter move | -5.0 / -7.7 / -27.4 | 5.3 (at -40 C) |
+| tt: each point's mean dVbe move | -5.1 / -4.7 / -12.3 | 2.8 (at -40 C) |
+| slow's 9.22 uV at -40 C, tt's at 27 and 125 C: worst emitter move | -46.5 / -8.5 / -27.4 | 26.3 (at -40 C) |
+| the same, mean dVbe move (7.87 uV at slow) | -39.7 / -5.3 / -12.3 | 20.3 (at -40 C) |
+
+The last two rows join corners and stand as a bound for a part that is slow when cold. The values at 0
+and 100 C are read off the quadratic, not simulated. The drift is a bound, not the error itself: at slow
+the tail decays with some 70 ns, so the part still to come at the sampling instant is about a third of
+the last 100 ns' move (3.0 uV by an exponential through the mean tail at 100 and 50 ns before the
+instant), and at tt, 125 C, where it decays with some 25 ns, well under 0.1 uV. Against the residual
+row's 0.5 C the effect is 5 % at most; against the stretch goal of 0.1 C, 26 %. The decimator takes the
+bitstream, so the reading's true error is what the preamplifier's CDS takes from both phases' ends; that
+was not measured separately.
+
+### What stays open
+
+The budget of 1 uV is missed at fast speed: 9.22 uV at slow, 5.43 uV at tt, 125 C and 3.2 uV at fast in
+the CI run. At slow the cause and a fix are known (balance the plates' settling on the e2 side), but the
+fix changes the phases' load and the chain then restarts at slow. At hot the sensor loop's recovery
+from C1's step on M1's drain is what remains, which neither the preamplifier's gates nor the clock
+generator reach.

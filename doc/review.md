@@ -7,7 +7,7 @@ has been run so far, and says so where nothing has.
 | Case | Covered by | Result |
 |---|---|---|
 | R1 modulator unstable with one DAC | tests/test_loop.py (mu 0.35 to 0.75 within 1e-4, both integrators within 0.3 V per side); chain rows | pytest passes on the behavioural loop (model). The chain converts at tt at both speeds and three temperatures (README, schematic). |
-| R2 sampling charge at the emitters | chain bench: dVbe taken at the preamp's sampling instants, emitter_settle_uv | emitter_settle_uv is 0.01 to 2.4 uV at tt and fast, 3.2 uV at slow, low-power, and 230 uV at slow, fast speed, where the input switches are too slow (V3). |
+| R2 sampling charge at the emitters | chain bench: dVbe taken at the preamp's sampling instants, emitter_settle_uv | Missed at fast speed. signoff sim chain on fbc835b (schematic, drawn core extracted): emitter_settle_uv 9.22 uV at slow and 5.43 uV at tt, 125 C, fast speed, against the plan's 1 uV; the CI run gave 3.2 uV at fast, fast speed and 0.08 uV or less at low-power. At slow the preamp OTA's common mode, kicked because e2 takes C1's charge ten times faster than e1, pulls current through C1; narrower e2 gates cut it to about 1 uV but made the slow chain restart, and were not kept. Through the two-point trim the drift leaves at most 5.3 mK at tt and 26 mK with slow's figure at -40 C (doc/design-notes.md, "Emitters still moving at the end of ph2 at fast speed"). |
 | R3 pfet_01v8 pair has no headroom cold | pfet_01v8_lvt pair in cells/sensor_core.spice; ratio row at slow, -40 C; startup row; ratio bench prints headroom_mv | Ratio bench at slow, -40 C, 40 seeds (signoff sim ratio --corner slow, schematic): ratio 9.9964 +/- 3 x 0.059, within 9.8 to 10.2; the tail mirror's Vsd less vdsat is 108 mV on average and 73 mV at the worst seed. |
 | R4 AC benches without an operating point | stability bench: held phase, capacitor-only nodes anchored to the transient, Tian loop breaking, cm_mismatch_*_mv with project rows failing above 10 mV, a common-mode kick for each CMFB loop | CI run of signoff run (schematic): mismatch 0.01 to 4.6 mV at tt and fast; 24 to 387 mV at slow for preamp, int1 and int2, whose phases do not settle there (V3), so those three rows stand in signoff/pending. The anchors are 1 kohm in series with 1 MH in the held operating point instead of 1 Tohm: at 1 Tohm, switch leakage and gmin pulled the nodes 0.1 to 0.18 V off. |
 | R5 zero-current state of the sensor loop | phases running from power-up (cells/clkgen.spice), the loop OTA's CMFB free from rstb (cells/sensor_loop.spice), bias start-up (cells/bias.spice); startup bench (10 us and 1 ms ramps, clock 50 us late, speed toggle) | CI run on 28f0895: met at every corner and speed, 8.2 to 26 us. The 1 ms ramp case starts its clock at 900 us, 90 % of the way up. |
