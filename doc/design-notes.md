@@ -944,6 +944,8 @@ start-up file; schematic, drawn core extracted):
 | tt, 125 C, fast speed, dea1443 | 5.87 (0.58) | 0.123 | 189.0 | 433.7 | 0 of 249 | 1 |
 | tt, 125 C, fast speed, gates at 1.7/3.4 (hand run) | 5.63 (0.62) | 0.123 | 188.6 | 433.6 | 0 of 247 | 1 |
 | tt, 27 C, low-power, dea1443 (--corner tt --at speed=0 --at temp=27) | 0.030 (0.009) | 0.132 | 204.5 | 145.7 | 0 of 243 | 1 |
+| slow, fast speed, e2 gates of the drawn gates' area, 2.53/0.237 and 5.06/0.553, stop moved by +3 ns (hand run) | 3.67 to 4.02 between restarts | no figure | 185.0 | no figure | no figure | 2 (44.5, 247.5 us) |
+| tt, 125 C, fast speed, the same gates (hand run) | 5.52 (0.69) | 0.123 | 186.8 | 433.7 | 0 | 1 |
 
 Between its restarts the slow chain met the budget nearly (e1 0.75 to 1.58 uV against 9.22), and the
 settle and stability benches held their rows on dea1443: settling 1.5e-4 % against 6.3e-5 % on
@@ -955,7 +957,8 @@ after a falling clock edge with the 1.6/3.2 gates and 2.5 ns after a rising one 
 same instants when the stop moved. The smaller gates take 5 to 15 fF off each phase line, which moves the
 clock generator's edges. These restarts were not traced to a node, but the chain's earlier restarts at
 slow came from its flops falling inside one solver step (sections above). Until that is closed, a circuit that changes the phases' load cannot be
-signed at slow, and hot it bought nothing. The gates are back at 4/8 (commit 808102a), so the circuit
+signed at slow, and hot it bought nothing. Gates of the drawn gates' area (longer and narrower, so that the phases keep their load) corrected
+less and restarted too. The gates are back at 4/8 (commit 808102a), so the circuit
 is that of fbc835b again, and the budget stays missed at fast speed.
 
 ### Effect on the reading
