@@ -944,7 +944,7 @@ start-up file; schematic, drawn core extracted):
 | tt, 125 C, fast speed, dea1443 | 5.87 (0.58) | 0.123 | 189.0 | 433.7 | 0 of 249 | 1 |
 | tt, 125 C, fast speed, gates at 1.7/3.4 (hand run) | 5.63 (0.62) | 0.123 | 188.6 | 433.6 | 0 of 247 | 1 |
 | tt, 27 C, low-power, dea1443 (--corner tt --at speed=0 --at temp=27) | 0.030 (0.009) | 0.132 | 204.5 | 145.7 | 0 of 243 | 1 |
-| slow, fast speed, e2 gates of the drawn gates' area, 2.53/0.237 and 5.06/0.553, stop moved by +3 ns (hand run) | 3.67 to 4.02 between restarts | no figure | 185.0 | no figure | no figure | 2 (44.5, 247.5 us) |
+| slow, fast speed, e2 gates of the drawn gates' area, 2.53/0.237 and 5.06/0.553 (hand runs of the deck as written and with its stop moved by +3 ns) | 3.67 to 4.02 between restarts | no figure | 185.0 (+3 ns) | no figure | no figure | 2 (44.5, 247.5 us), both runs |
 | tt, 125 C, fast speed, the same gates (hand run) | 5.52 (0.69) | 0.123 | 186.8 | 433.7 | 0 | 1 |
 
 Between its restarts the slow chain met the budget nearly (e1 0.75 to 1.58 uV against 9.22), and the
