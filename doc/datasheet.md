@@ -91,7 +91,12 @@ reading's gain and offset), which leaves the residual below.
 - After the two-point trim: the residual row (the sensor and its bias at held operating points, eight
   temperatures from -40 to 125 C, 8 dVbe / Vref trimmed at 0 and 100 C) is in the table below, 0.5 C at
   most by the specification.
-- The emitters' drift before sampling: EMITTER_PLACEHOLDER
+- The emitters' drift before sampling (last column above): at fast speed the emitters still move when
+  the preamplifier samples them, up to 9.2 uV over the last 100 ns at slow and 5.4 uV at tt, 125 C,
+  against the design's 1 uV (0.08 uV or less at low-power). Each 1 uV of dVbe is 5 mK. At tt it reads
+  at most 5.3 mK after the two-point trim, and a part that is slow when cold at most 26 mK (a fit
+  through the chain at 125 C and short runs at -40 and 27 C on commit fbc835b, schematic with the drawn
+  core extracted; doc/design-notes.md, "Emitters still moving at the end of ph2 at fast speed").
 
 ## Electrical characteristics
 
