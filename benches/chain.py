@@ -1,15 +1,16 @@
 """Chain bench: the whole chain on transistors at one corner and speed, and the model against that run.
 
 It runs benches/chain.sp through the corner's header and netlist, prints the figures that
-benches/chain_figures.py reads from its waveforms, then runs the model's block benches at the same corner
-(benches/model.py) and prints the model's density over the same window and its agreement with the
-transistors'. Each chain point is simulated once. It exits non-zero on a failed simulation, an unreadable
-waveform or a restart inside the run.
+benches/chain_figures.py reads from its waveforms, and prints the model's density over the same window
+and its agreement with the transistors', the model's block benches (benches/model.py) run at the same
+corner beside the chain's transient. Each chain point is simulated once. It exits non-zero on a failed
+simulation, an unreadable waveform or a restart inside the run.
 
 ngspice runs interactively (no -b), which prints its progress as 'Reference value' lines; the bench
 turns that into a line of progress about every 5 % of the simulated time.
 """
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -128,6 +129,19 @@ def printed(text, name):
     return float(found[0])
 
 
+def chain_results(folder, text, vdd, speed):
+    """The chain's figures from its waveforms and log."""
+    try:
+        wave = chain_figures.load(os.path.join(folder, "chain.dat"))
+        integrators = chain_figures.load(os.path.join(folder, "chain_integrators.dat"), chain_figures.INTEGRATOR_COLUMNS)
+        figures = chain_figures.figures(wave, integrators, vdd, speed)
+        figures["tran_cpu_s"] = chain_figures.transient_cpu_s(os.path.join(folder, "chain.log"))
+    except ValueError as error:
+        sys.exit(f"chain: {error}")
+    figures["timepoints_per_period"] = printed(text, "timepoints_per_period")
+    return figures
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -137,21 +151,17 @@ def main():
     speed = int(round(float(os.environ["SIGNOFF_SPEED"])))
     print(f"chain: {corner}, {temp_c} C, speed {speed}", flush=True)
 
-    text = simulate(folder, chain_deck(folder, header, netlist), run_length(speed))
-    try:
-        wave = chain_figures.load(os.path.join(folder, "chain.dat"))
-        integrators = chain_figures.load(os.path.join(folder, "chain_integrators.dat"), chain_figures.INTEGRATOR_COLUMNS)
-        figures = chain_figures.figures(wave, integrators, vdd, speed)
-        figures["tran_cpu_s"] = chain_figures.transient_cpu_s(os.path.join(folder, "chain.log"))
-    except ValueError as error:
-        sys.exit(f"chain: {error}")
-    figures["timepoints_per_period"] = printed(text, "timepoints_per_period")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    # The model's block runs at the same corner and speed (about a minute of CPU) go beside the chain's
+    # transient, so that they add nothing to its time; a failure of theirs stops the bench all the same.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model.block_parameters, folder, header, netlist, temp_c, vdd, speed)
+        text = simulate(folder, chain_deck(folder, header, netlist), run_length(speed))
+        figures = chain_results(folder, text, vdd, speed)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        parameters, _ = blocks.result()
 
-    # the model at the same corner and speed, over the same window of its own restart
-    print("chain: the model's block runs", flush=True)
-    parameters, _ = model.block_parameters(folder, header, netlist, temp_c, vdd, speed)
+    # the model over the same window of its own restart, against this run's density
     modelled, agreement = model.agreement(parameters, figures["density"])
     print(f"model_density = {modelled:.6g}")
     print(f"model_density_ideal = {8 * parameters.dvbe / parameters.vref:.6g}")

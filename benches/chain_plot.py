@@ -27,7 +27,7 @@ def main(run_dir, png, label):
     axes[2].plot(time_us, wave["v(bs)"][keep])
     axes[2].set_ylabel("bs (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle(f"whole chain, {label} (schematic)")
+    figure.suptitle(f"whole chain, {label} (schematic, drawn core extracted)")
     figure.tight_layout()
     figure.savefig(png, dpi=80)
     print(f"wrote {png}")
