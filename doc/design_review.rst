@@ -239,7 +239,7 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
        before the instant at slow and 5.4 uV at tt, 125 C, against R2's 1 uV. The density rows do not
        see it, because the expected value takes the same samples; the reading does.
      - moderate
-     - See doc/design-notes.md, "The emitters at fast speed": what was tried, and the drift's effect in
+     - See doc/design-notes.md, "Emitters still moving at the end of ph2 at fast speed": what was tried, and the drift's effect in
        kelvin after the two-point trim.
      - the chain bench's emitter_settle_uv at every chain point; the two runs named in that note.
    * - X3
