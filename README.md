@@ -64,15 +64,16 @@ signoff/sonde.toml simulates that extraction in every bench, so the ratio and re
 
 ## Results
 
-All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit bc5854c, empty HOME,
-CI=true, eight cores): `signoff run` whole on signoff/sensor_core.toml, then on signoff/sonde.toml. Every
-analog block is on transistors with junction areas; the sensor core is its drawn layout, extracted with
-capacitance only, and every other block is schematic with estimated wire loads. Options: Gear
-integration, klu, ngspice's default tolerances, one thread a run. signoff/sensor_core.toml printed
-SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both speeds, core_i2 at tt, its planted
-layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: 29 of its 30 rows were met, and the one
-that failed, chain_timepoints, is on the pending list; its three planted faults were caught. CI took
-5134 s of wall time, past the 45 minutes aimed at and the specification's 30-minute aim (below, "CI's time").
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 79da0aa, empty HOME,
+CI=true, eight cores), unless a row names another run: `signoff run` whole on signoff/sensor_core.toml,
+then on signoff/sonde.toml. Every analog block is on transistors with junction areas; the sensor core is
+its drawn layout, extracted with capacitance only, and every other block is schematic with estimated wire
+loads. Options: Gear integration, klu, ngspice's default tolerances, one thread a run.
+signoff/sensor_core.toml printed SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both
+speeds, core_i2 at tt, its planted layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: 29 of
+its 30 rows were met, and the one that failed, chain_timepoints, is on the pending list; its three planted
+faults were caught. CI took 2435 s of wall time with ten whole-chain runs, under the 45 minutes aimed at
+and past the specification's 30-minute aim (below, "CI's time").
 
 ### The whole chain
 
@@ -80,27 +81,44 @@ Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 3
 weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us. Every run had one rstb release
 and no comparator decision against the sign of an int2 output over 5 mV. Supply is the analog block's
 current over the window plus the routed decimator's (6.44 uA fast, 1.64 uA low-power, from the flow
-bench's power report at typical, flow/decimator_current.csv).
+bench's power report at typical, flow/decimator_current.csv). Each point is simulated once: the chain
+bench (benches/chain.py) runs benches/chain.sp, then the model's block runs at the same corner, and prints
+the model's density against that same run (agreement). Emitters is emitter_settle_uv, how far e2 - e1
+moves over the 100 ns before the preamplifier samples it.
 
-| Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital) | Timepoints a period | Transient CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 6.44 | 251.2 | 2275 |
-| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 6.44 | 187.3 | 1463, 1477 |
-| tt, 1.8 V, 125 C | fast | 0.123 | 0.7120 / 0.7132 | 80.21 | 427.3 + 6.44 | 187.4 | 1496 |
-| tt, 1.8 V, -40 C | low-power | 0.099 | 0.4153 / 0.4163 | 46.82 | 129.0 + 1.64 | 260.3 | 2131 |
-| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 144.0 + 1.64 | 204.2 | 1435, 1440 |
-| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 165.9 + 1.64 | 197.7 | 1379 |
-| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 230.9 + 6.44 | 184.6 | 960 |
-| slow (ss, 1.62 V, -40 C) | low-power | 0.088 | 0.4155 / 0.4164 | 46.83 | 105.6 + 1.64 | 195.4 | 898 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 591.1 + 6.44 | 189.0 | 939 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 232.4 + 1.64 | 200.5 | 889 |
+| Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital) | Emitters (uV) | Agreement (%FS) | Timepoints a period | Transient CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 6.44 | 1.23 | 0.018 | 251.2 | 1622 |
+| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 6.44 | 1.73 | 0.030 | 187.3 | 947 |
+| tt, 1.8 V, 125 C | fast | 0.123 | 0.7120 / 0.7132 | 80.21 | 427.3 + 6.44 | 5.43 | 0.024 | 187.4 | 942 |
+| tt, 1.8 V, -40 C | low-power | 0.099 | 0.4153 / 0.4163 | 46.82 | 129.0 + 1.64 | 0.02 | 0.024 | 260.3 | 1539 |
+| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 144.0 + 1.64 | 0.03 | 0.055 | 204.2 | 951 |
+| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 165.9 + 1.64 | 0.08 | 0.042 | 197.7 | 862 |
+| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 230.9 + 6.44 | 9.22 | 0.006 | 184.6 | 999 |
+| slow (ss, 1.62 V, -40 C) | low-power | 0.088 | 0.4155 / 0.4164 | 46.83 | 105.6 + 1.64 | 0.05 | 0.012 | 195.4 | 929 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 591.1 + 6.44 | 3.21 | 0.036 | 189.0 | 814 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 232.4 + 1.64 | 0.01 | 0.030 | 200.5 | 790 |
 
-- function_tt is met at all six points (0.099 to 0.142 %FS), chain_corners at all six (0.088 to
-  0.126 %FS). The density figures are those of the CI run of f1c9461 to the last digit: no circuit
-  changed between the two.
+- function_tt is met at its four points (0.099 to 0.142 %FS), chain_corners at its six (0.088 to
+  0.126 %FS). The density figures are those of the CI runs of f1c9461 and bc5854c to the last digit: no
+  circuit changed since.
+- model_agreement (0.3 %FS) is met at all six chain_corners points (0.006 to 0.055 %FS), read from the
+  chain bench.
 - supply_fast (351.4 uA) and supply_lp (145.7 uA) are met at tt, 1.8 V, 27 C.
 - chain_timepoints is missed at tt, low-power (204.2) and fast, low-power (200.5); met at slow (184.6 and
   195.4) and at fast speed everywhere (signoff/pending).
+- The emitters' budget (1 uV) is missed at fast speed: 9.22 uV at slow, 5.43 uV at tt, 125 C. The density
+  rows do not see it, because the expected value takes the same samples; after the two-point trim it moves
+  the reading by at most 5.3 mK at tt and 26 mK with slow's figure (doc/design-notes.md, "Emitters still
+  moving at the end of ph2 at fast speed"; signoff/pending).
+
+The reading: the chain's temperature read with the nominal constants (T = 566.975 mu - 273.15) is 2.3 to
+5.7 K above the die before trim (dVbe itself reads 60.35 mV at 27 C against (kT/q) ln 10 = 59.56 mV,
+the diodes' own remainder, most of it a scale error that the trim removes); trimmed on tt's -40 and 125 C runs, tt at 27 C reads 0.178 K (fast) and
+0.224 K (low-power) low. Over ten mismatch seeds at tt, 27 C, fast speed (`make offset-mismatch JOBS=4` on
+commit c2ea2a7, whose circuits are those of this run) the reading spread over 28.74 to 32.73 C, standard
+deviation 1.30 K, which the two-point trim takes out. The datasheet's section "Accuracy of the reading"
+gives each point.
 
 The datasheet (doc/datasheet.md) gives these as minimum, typical and maximum, with the plots
 doc/density_error.png, doc/supply_current.png and doc/resolution.png, all generated from this run's
@@ -138,20 +156,21 @@ noise is passed through sinc3 and added in quadrature. Every noise figure is an 
 has no periodic noise analysis.
 
 The model bench (benches/model.py, bench `model` in signoff/sonde.toml) draws every parameter from its
-own runs at the corner and speed:
+own runs at the corner and speed, and runs no chain; the chain bench runs the same block runs beside its
+transient and compares the model with that run:
 
-| Block run | What it gives | CPU in the CI run, six points (s) |
+| Block run | What it gives | CPU in the CI run's model bench, six points (s) |
 |---|---|---|
-| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.14 to 0.18 |
-| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 2.0 to 4.5 |
-| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 2.9 to 4.1 |
-| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 24 to 29 |
-| chain (benches/chain.sp, read by benches/chain_figures.py) | the transistors' density over the window | 867 to 958 |
+| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.12 to 0.22 |
+| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 1.4 to 4.6 |
+| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 2.0 to 4.7 |
+| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 20 to 25 |
 
 Resolution is the rms temperature of 32 conversions through the bit-true sinc3 (model/sonde/sinc3.py),
 pooled over seeds 1 to 4, in kelvin of the model's own slope. Agreement is |model density - the chain's
 density| over the window of 32 settling and 256 weighted cycles, with the model noise-free, as the
-transient is. From the CI run (schematic with the drawn core extracted; resolution is an estimate):
+transient is; it is the chain bench's figure (benches/chain.py), at the six points of chain_corners.
+From the CI run (schematic with the drawn core extracted; resolution is an estimate):
 
 | Point | resolution_mk (white, flicker) | Conversion | agreement_pct | Chain / model density |
 |---|---|---|---|---|
@@ -165,13 +184,16 @@ transient is. From the CI run (schematic with the drawn core extracted; resoluti
 resolution_fast (100 mK) and resolution_lp (30 mK) are met at every corner, and the stretch row (10 mK)
 is missed, because the sensor's flicker noise alone gives 12 to 14 mK (doc/design-notes.md,
 "Resolution: the sensor's flicker noise is most of it"). model_agreement (0.3 %FS) is met at every
-corner and both speeds (0.006 to 0.055 %FS).
+corner and both speeds (0.006 to 0.055 %FS); at tt, -40 and 125 C the chain bench reads 0.018 to 0.042 %FS
+(no row).
+
 
 Noise at tt, 27 C, low-power, per sample at dVbe (estimate, CI run): sensor 33 uV, preamp kT/C 46 uV,
 preamp OTA 65 uV, int1 kT/C 32 uV, int1 OTA 33 uV, total 98 uV, against the architecture's budget of
-90 uV (110 uV at tt, fast speed, 142 uV at fast, fast speed). The
+90 uV (110 uV at tt, fast speed, 125 and 142 uV at fast; met at slow, 79 and 88 uV; signoff/pending). The
 preamp's gain error from its OTA is -0.149 % there (-0.158 % at fast speed), and its settling error
-1.6e-5 %.
+1.6e-5 %; at slow, fast speed it is -0.286 %, past the 0.25 % budget, with the preamp's OTA at 67.2 dB
+(signoff/pending).
 
 ![noise estimates](doc/model_noise_tt_lp.png)
 
@@ -196,15 +218,15 @@ the OTAs' flicker (the preamp's is cancelled by CDS) and mismatch, since the ben
 
 | Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
 |---|---|---|---|---|
-| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.101, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.911 to 10.101 | 9.8 to 10.2 | 0.099 | 2 to 6, 160 |
-| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, low-power; 0.147 to 0.161 C | 0.5 C | 0.34 C | 16 to 20, 6 |
-| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.7 | 55 deg | 6.1 deg | 124 to 153, 6 |
+| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.101, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.911 to 10.101 | 9.8 to 10.2 | 0.099 | 1 to 6, 160 |
+| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, low-power; 0.147 to 0.161 C | 0.5 C | 0.34 C | 13 to 26, 6 |
+| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.7 | 55 deg | 6.1 deg | 103 to 172, 6 |
 | pm_preamp, pm_int1, pm_int2 (worse phase) | 73.6, 63.6 and 58.1 deg, all at fast, fast speed | 55 deg | 3.1 deg | (same runs) |
 | pm_bias (the core current's loop) | 73.7 deg at slow, low-power | 55 deg | 18.7 deg | (same runs) |
 | cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 2.08, 1.81, 7.14 (fast, low-power), 5.69 and 0.0092 mV | 10 mV | 2.9 mV | (same runs) |
-| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 56.65 us at slow, low-power; 18.3 to 56.65 us | 100 us | 43 us | 360 to 569, 6 |
+| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 56.65 us at slow, low-power; 18.3 to 56.65 us | 100 us | 43 us | 284 to 479, 6 |
 | rstb_in_reset (startup bench, from 0.8 V of supply) | 17.0 mV at slow, low-power; 0.012 to 17.0 mV | 250 mV | 233 mV | (same runs) |
-| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 111 to 129, 2 |
+| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 85 to 98, 2 |
 | core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
 | core_i2 (the same, tt) | 40.50 uA | 36 to 44 uA | 3.5 uA | seconds |
 
@@ -214,15 +236,20 @@ The preamplifier's gain error is inside the architecture's 0.25 % at every point
 
 ### CI's time
 
-CI took 5134 s: signoff/sonde.toml's spec stage 3675 s and its three planted faults 1406 s (the model
-fault runs the model bench again, with its own chain run, at each corner at low-power). Read from the run
-folders' file times, the stage's 200 runs added up to 27162 s of wall time on eight cores (3395 s if
-packed perfectly): chain 16823 (12 runs of 892 to 2278 s; signoff runs tt, 27 C twice at each speed, once
-for each of its two chain rows, on the same deck), model 5594 (6 runs, each with its own chain run),
-startup 2737, stability 825, ratio 505, flow 330, settle 240, residual 105 and logic 3. signoff starts
-runs in the order of the locked rows, so the model's runs start once the chain's first wave is done. The
-same chain deck takes more CPU while eight chains share the machine: 1463 to 1477 s at tt, 27 C, fast
-speed in the chain bench's first wave, 908 s in the model bench's run later.
+CI took 2435 s on eight cores: signoff/sonde.toml's spec stage 2074 s, its three planted faults 317 s, and
+the venv, pytest, the core's layout and signoff/sensor_core.toml 44 s together. It ran ten whole-chain
+decks in all, one at each point of function_tt and chain_corners (.ci/run counts them in the run's
+folders), against 21 in the CI run of bc5854c (5134 s), where signoff ran tt, 27 C twice at each speed
+and the model bench ran a chain of its own at each of its six points and three more under its planted
+fault. The 45 minutes aimed at are met; the specification's 30-minute aim is missed by some 11 minutes.
+A niced full-conversion run and two niced benches of other work shared the machine during this run.
+
+Read from the run folders' file times, the stage's 198 runs took, each from its first file to its last:
+chain 793 to 1629 s (10 runs, 10461 s in all), startup 284 to 479 s (6, 2227), stability 103 to 172 s (6,
+827), ratio 541 s over 160 runs, flow 316, settle 182 over 2, model 25 to 32 s (6, 176), residual 104 over
+6 and logic 4. Eight chains start together; the two fast-corner chains start when the first two of those
+finish, some 15 minutes in, and end last, some 29 minutes in, just after the two tt, -40 C chains (1539
+and 1622 s of transient CPU, the longest).
 
 Every clocked bench pays the clock generator's edges, and the tt, -40 C chains take a third more
 timepoints than at 27 C. The clock generator variants and the solver settings tried against that, and
@@ -236,7 +263,7 @@ Other figures:
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | Crossings (ff at 1.62 V, 125 C; passives against transistors) | every row met: ratio, settle, stability and startup on the final circuits (signoff sim benches/crossings.toml on e635993), the chain at 0.217 to 0.259 %FS at both 1.62 V, 125 C points with the plated flops (on d4a81a7, before the OTA's speed switch): doc/crossings.md | the runs named in doc/crossings.md | schematic, drawn core extracted |
-| Chain density offset over seeds 1 to 10, tt, 27 C, fast | mean -0.046 %FS, standard deviation 0.345 %FS | `make offset-mismatch` on commit 41d1761 (the previous core) | schematic, drawn core extracted |
+| Chain density offset over seeds 1 to 10, tt, 27 C, fast | -0.42 to +0.33 %FS, mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K (nominal devices 30.43 C). At seeds 1, 5, 6, 8 and 10 the chain bench stopped after the chain's figures, in the model's comparator run (doc/design-notes.md, "Chain bench under mismatch") | `make offset-mismatch JOBS=4` on commit c2ea2a7, whose circuits are those of the CI run | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
 ## Commands

@@ -751,7 +751,7 @@ chain_timepoints, which that point met before; without it, 195.4 on the same OTA
 a21oi_1 and inv_2 gates; the tt, -40 C runs still take about 255 to 266 timepoints a period and the most
 CPU of CI.
 
-## CI over 45 minutes: where the time goes, and three things that did not cut it (open)
+## CI over 45 minutes: where the time goes, three things that did not cut it, and one that did
 
 The CI run of f1c9461 took 2997 s. Read from the run folders' file times, signoff's 202 runs of
 signoff/sonde.toml added up to 20254 s of wall time on eight cores (2532 s if packed perfectly): chain
@@ -795,6 +795,15 @@ and its planted fault in (CI run of bc5854c), CI took 5134 s: the model bench ru
 corner and speed (six more chains), and its fault runs three more at low-power after every other run.
 Tying the seven flops' clocks low in the clock generator's hand deck changed its count little (176 / 208
 a period, Newton iterations -19 % at -40 C), so the timepoints come from the phase generation itself.
+
+What cut it: each chain point simulated once. The chain bench became a command bench (benches/chain.py)
+that runs the chain and then the model's block runs at the same corner, beside the transient, and prints
+the model's agreement with that same run; function_tt holds tt at -40 and 125 C only, since
+chain_corners holds tt at 27 C; the model bench runs no chain. The CI run on a clean clone of 79da0aa took
+2435 s (spec stage 2074 s, planted faults 317 s, the rest 44 s) with ten chain runs in all, against 5134 s
+and 21 chain runs on bc5854c: under the 45 minutes aimed at, past the specification's 30-minute aim. The
+two tt, -40 C chains (1539 and 1622 s of transient CPU, some 27 minutes of wall time) are the stage's
+critical path; a niced full-conversion run and two niced benches of other work shared the machine.
 
 ## Decimator over its current budget at the first routing
 
@@ -1008,3 +1017,26 @@ decisions against int2's held sign beyond 5 mV, which is the same offset seen fr
 devices, as CI runs them, read an offset of 0 and a band of 1.26 mV. Fix, not made: a wider sweep at the
 same slope (some 600 cycles for -9 to 9 mV) costs about a minute more of CPU in each of the chain and
 model benches' 16 runs in CI, for a figure that only the mismatch runs need.
+
+## Plan budgets missed while their rows hold (open)
+
+The architecture splits each row into budgets. Five of them are missed by the figures below while every
+row they feed is met, so each stands in signoff/pending under a key of its own with its figure:
+
+- Emitters: the sampling charge should have died out to 1 uV by the end of ph2. At fast speed the chain
+  bench's emitter_settle_uv reads 9.22 uV at slow, 5.43 at tt, 125 C, 3.21 at fast, 1.73 at tt, 27 C and
+  1.23 at tt, -40 C; at low-power 0.08 or less (CI run on a clean clone of 79da0aa, schematic, drawn core
+  extracted). Cause, tries and effect: "Emitters still moving at the end of ph2 at fast speed" above.
+- Tail headroom: 100 mV over vdsat at slow, -40 C, 1.62 V; 93 mV at ss, 1.62 V, -40 C with low passives
+  (doc/crossings.md, run on 29f266a). The ratio there is 10.000. Its cause was not studied further.
+- Noise a sample at dVbe: 90 uV in the budget; the model bench reads 97.6 uV at tt, low-power, 110.2 at
+  tt, fast speed, 124.6 and 141.8 at fast (an estimate from .noise, CI run on a clean clone of 79da0aa).
+  The preamp's OTA alone gives 64.8 to 102.1 uV against 60 for the whole preamp. The preamp's OTA was sized
+  for settling and swing (90 uA, V4 and W2); its noise was not sized against this budget. The resolution rows hold with wide margin (19.8 mK against 100, 16.2 mK against 30), so it was left.
+- Preamp gain error: 0.25 % in the budget; the model bench reads -0.286 % at slow, fast speed (from the
+  preamp OTA's DC gain at its held operating point, 67.2 dB there against the 72 dB that the budget
+  asks), -0.12 to -0.19 % at the other points; the cause of the low gain at slow was not studied further.
+- The OTA's DC gain, 72 dB in each use at every corner: the model bench's held operating points read the
+  preamp's OTA at 67.2 and 70.5 dB at slow (fast speed, low-power) and 72.0 and 72.3 dB at tt, and int1's
+  and int2's at 65.9 and 69.8 dB at slow and 70.8 and 71.4 dB at tt; 72.5 to 74.4 dB at fast (same run).
+  The density rows take it: slow, fast speed reads 0.110 %FS against 0.5.
