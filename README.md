@@ -264,6 +264,7 @@ Other figures:
 |---|---|---|---|
 | Crossings (ff at 1.62 V, 125 C; passives against transistors) | every row met: ratio, settle, stability and startup on the final circuits (signoff sim benches/crossings.toml on e635993), the chain at 0.217 to 0.259 %FS at both 1.62 V, 125 C points with the plated flops (on d4a81a7, before the OTA's speed switch): doc/crossings.md | the runs named in doc/crossings.md | schematic, drawn core extracted |
 | Chain density offset over seeds 1 to 10, tt, 27 C, fast | -0.42 to +0.33 %FS, mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K (nominal devices 30.43 C). At seeds 1, 5, 6, 8 and 10 the chain bench stopped after the chain's figures, in the model's comparator run (doc/design-notes.md, "Chain bench under mismatch") | `make offset-mismatch JOBS=4` on commit c2ea2a7, whose circuits are those of the CI run | schematic, drawn core extracted |
+| The main command, `make convert` | exit status 0; progress every 5 % of the run; density 0.535429 against 0.536567 expected, the temperature read 30.34 C (with the mean of the run's vref net; 30.42 C with the datasheet's nominal 0.9 V), agreement 0.030 %FS; doc/chain_tt_fast.png written; 12.5 minutes of wall time and 712 s of transient CPU, with other runs sharing the machine | a clean clone of 79da0aa with an empty HOME | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
 ## Commands
