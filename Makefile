@@ -44,15 +44,19 @@ CLOCKS ?=
 full-conversion: $(PY) layout
 	SONDE_FULL_CONVERSION_CLOCKS=$(CLOCKS) signoff sim benches/convert.toml full_conversion --corner tt --out build/full_conversion$(if $(CLOCKS),_$(CLOCKS))
 
-# sensor core layout from the kit's device generators, and its plot
+# sensor core and OTA layouts from the kit's device generators, and their plots
 # The old GDS goes first, so that a script that stops early leaves none behind.
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/sensor_core.gds
+	rm -f build/layout/sensor_core.gds build/layout/ota.gds
 	$(MAGIC) layout/sensor_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep '^sensor_core:' build/layout.log
 	test -f build/layout/sensor_core.gds || (tail -20 build/layout.log; exit 1)
 	$(PYTHON_EXE) layout/plot.py build/layout/sensor_core.gds doc/sensor_core.png
+	$(MAGIC) layout/ota.tcl < /dev/null > build/layout_ota.log 2>&1 || (tail -20 build/layout_ota.log; exit 1)
+	grep '^ota:' build/layout_ota.log
+	test -f build/layout/ota.gds || (tail -20 build/layout_ota.log; exit 1)
+	$(PYTHON_EXE) layout/plot.py build/layout/ota.gds doc/ota.png 400 800
 
 # the decimator: the logic bench's cases from the model, its logic bench, and its flow with a plot of
 # the routed layout
@@ -69,10 +73,11 @@ decimator-flow:
 pytest: $(PY)
 	$(PY) -m pytest -v
 
-# both configurations, each whole; the drawn core first, since the chain's configuration uses its extraction
+# every configuration, each whole; the drawn blocks first, since the chain's configuration uses the core's extraction
 signoff: $(PY) layout
 	status=0; \
 	signoff run signoff/sensor_core.toml || status=1; \
+	signoff run signoff/ota.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 

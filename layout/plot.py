@@ -1,4 +1,4 @@
-"""Layout plot of a GDS file: the sensor core, or the routed decimator."""
+"""Layout plot of a GDS file: the sensor core, the OTA, or the routed decimator."""
 
 import sys
 
@@ -15,6 +15,8 @@ LAYERS = [
     ((68, 20), "met1", 0x3050d0, 5),
     ((69, 20), "met2", 0xd040d0, 9),
     ((70, 20), "met3", 0x20a0a0, 9),
+    ((89, 44), "capm", 0xc08020, 9),
+    ((71, 20), "met4", 0x808000, 9),
 ]
 
 

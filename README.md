@@ -62,6 +62,22 @@ cells/sensor_core.spice, capacitance extraction, and one row on the extracted ne
 ratio at a held operating point, both speeds, every corner, and I2 at tt within 10 % of 40 uA).
 signoff/sonde.toml simulates that extraction in every bench, so the ratio and residual rows are judged on the drawn core.
 
+The OTA is drawn the same way (layout/ota.tcl), 91.4 by 190.6 um, in one column mirrored about the input
+pair's axis. From the bottom: the CMFB capacitors (Cs1 and Cs2 abutted on the axis, Cc1 and Cc2 outside
+them), the CMFB switches in an nmos and a pmos row, the sinks (ABBAABBA) with the output capacitors at
+their sides, the nmos cascodes (ABBA), the tail with the vbn diode and XMnc at its centre, the input pair
+(dummy, ABBA, dummy), the pmos cascodes and the top sources (each interleaved ABBA...), and on top the
+pmos bias row with the cascode replicas and the speed bypasses. Every row sits on one shared guard ring,
+and every net that leaves a row climbs on its own metal3 riser. `make layout` writes
+build/layout/ota.gds and doc/ota.png.
+
+![OTA layout](doc/ota.png)
+
+signoff/ota.toml signs the drawn OTA off alone: DRC, LVS against cells/ota.spice, capacitance
+extraction, and the OTA's DC gain on the extracted netlist (at least 72 dB, biased as the preamplifier's,
+every corner and both speeds), with a planted layout fault that LVS must catch. signoff/sonde.toml still
+simulates the OTA's schematic.
+
 ## Results
 
 All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit bc5854c, empty HOME,
@@ -208,9 +224,12 @@ the OTAs' flicker (the preamp's is cancelled by CDS) and mismatch, since the ben
 | core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
 | core_i2 (the same, tt) | 40.50 uA | 36 to 44 uA | 3.5 uA | seconds |
 
-The preamplifier's gain error is inside the architecture's 0.25 % at every point measured: -0.16 to
--0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C, low-power, and both
-1.62 V, 125 C crossings, schematic with the drawn core extracted; doc/design-notes.md).
+The preamplifier's gain error was inside the architecture's 0.25 % at every point measured on the OTA
+of that run: -0.16 to -0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C,
+low-power, and both 1.62 V, 125 C crossings, schematic with the drawn core extracted). The OTA's cascode
+bias has changed since, for its gain at the slow corner, and the gain error at ss, 1.62 V, 125 C, low
+passives, fast speed is now -0.305 %, over that budget (doc/design-notes.md, "Drawn OTA: gain under
+72 dB at the slow corner").
 
 ### CI's time
 
@@ -281,8 +300,8 @@ Regenerate the logic bench's cases after a change of the model:
 
     python3 benches/logic_cases.py
 
-Run the tests (pytest, then the core's layout, then `signoff run` whole on signoff/sensor_core.toml and
-signoff/sonde.toml):
+Run the tests (pytest, then the layouts, then `signoff run` whole on signoff/sensor_core.toml,
+signoff/ota.toml and signoff/sonde.toml):
 
     make test
 

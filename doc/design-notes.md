@@ -693,6 +693,47 @@ and the two rows clashed. Units of unequal height now keep a 1.0 um gap between 
 left XMRF's and XMR1's wells 0.47 um apart (nwell.2a, hvi.5), under the 1.27 um rule, so nwell is painted
 across it and both sit in one well on rtail, where both bodies are tied.
 
+## Drawn OTA: gain under 72 dB at the slow corner
+
+The first complete drawing of the OTA passed DRC and LVS, but its gain row did not: ota_gain read
+66.98 dB at slow, fast speed and 70.80 dB at slow, low-power (signoff run signoff/ota.toml,
+extracted). The schematic read 67.27 and 71.02 dB at the same points, so the circuit was at fault and
+not the layout. At ss, 1.62 V, -40 C and full bias the pmos replica, one unit at 17 times the cascodes'
+density, left the top sources 0.14 V of Vsd against a vdsat of 0.08 V. Their output conductance was
+7.7 uS, so the fold node held only 108 kohm and the upper half of the output some 10 Mohm. At a quarter
+bias the nmos replica left the sinks 0.107 V, where their output conductance (1.55 uS) was five times
+the top sources', and both halves of the output held some 100 Mohm.
+
+Fix. The pmos replica's bypass now shorts only the two units next to vdd, so XMcb and XMcs1 set vcp at
+full bias. The nmos replica is four units in series, and a bypass XSn driven by spd shortens it to
+XMcn alone at full bias, so the sinks get more Vds only at a quarter bias.
+
+XMcs1 at the units' own l (1.75) gave 73.4 dB at slow, fast speed, but took the top of the output
+range at 1.62 V, 125 C. The preamplifier's gain error at ss, 1.62 V, 125 C, low passives, fast speed
+(signoff sim benches/crossings.toml settle, schematic) grew from -0.217 % to -0.402 %. XMcs1 at
+l=1.35 is the compromise kept:
+
+| XMcs1 | ota_gain at slow, fast speed (schematic) | Preamp gain error at ss, 1.62 V, 125 C |
+|---|---|---|
+| none (before) | 67.27 dB | -0.217 % |
+| 4.08/1.75 | 73.36 dB | -0.402 % |
+| 6.12/1.75 | 72.51 dB | -0.274 % |
+| 4.08/1.35 (kept) | 72.82 dB | -0.305 % |
+
+Extracted (signoff run signoff/ota.toml), in dB:
+
+| Corner | Low-power | Fast speed |
+|---|---|---|
+| tt | 76.19 | 75.41 |
+| slow | 73.33 | 72.62 |
+| fast | 77.93 | 76.33 |
+
+Phase margins did not suffer (signoff sim signoff/sonde.toml stability --samples 0, OTA schematic,
+worse phase): at tt pm_int2 is 66.8 deg at fast speed and 72.0 at low-power, and at fast, fast speed
+pm_loop, pm_preamp, pm_int1 and pm_int2 are 62.3, 75.1, 65.5 and 60.1 deg (58.1 deg for pm_int2 before),
+every cm_mismatch 6.3 mV or less. The preamplifier's gain error at ss, 1.62 V, 125 C is now over the
+architecture's 0.25 % budget (open). The ff, 1.62 V, 125 C crossing and the whole chain at both crossings were not run again.
+
 ## The chain at tt, -40 C took a third more timepoints than at 27 C (open)
 
 In CI the chain at tt, -40 C took 82000 to 86000 accepted timepoints (about 260 a clock period at fast
