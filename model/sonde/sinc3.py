@@ -59,3 +59,44 @@ def codes(bits, ratio, first=FIRST_VALID):
 def density(code):
     """Bitstream density that a code stands for."""
     return np.asarray(code, dtype=float) / (1 << CODE_BITS)
+
+
+def power_gain(frequency, ratio, period):
+    """|H(f)|^2 of the sinc3 decimator, unit gain at DC, for a signal sampled once a period.
+
+    H(f) = [sin(pi f R T) / (R sin(pi f T))]^3 repeats every 1 / T, so a continuous spectrum weighted by it
+    over all frequencies counts the noise that sampling folds down, too.
+    """
+    shift(ratio)
+    if not period > 0:
+        raise ValueError("the sampling period must be positive")
+    x = np.pi * np.asarray(frequency, dtype=float) * period
+    numerator = np.sin(ratio * x)
+    denominator = ratio * np.sin(x)
+    whole = np.isclose(denominator, 0.0, atol=1e-12 * ratio)
+    h = np.where(whole, 1.0, numerator / np.where(whole, 1.0, denominator))
+    return h**6
+
+
+def noise_rms(frequency, density, ratio, period, low):
+    """rms of a sampled noise at the decimator's output (same unit as density x sqrt(Hz)).
+
+    density is the one-sided spectral density from .noise (V/sqrt(Hz)) on a rising frequency grid, which
+    must run past 1 / T; low is the lowest frequency that counts (the inverse of the span over which
+    the readings' spread is taken), and lies on the grid's range.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("one density for each frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ValueError("a frequency or a density is not a number")
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise ValueError("frequencies must rise and densities be positive")
+    if not frequency[0] <= low < frequency[-1]:
+        raise ValueError(f"the lowest frequency {low} Hz lies outside the spectrum")
+    if frequency[-1] < 1.0 / period:
+        raise ValueError("the spectrum ends before the sampling rate: folded noise would be missed")
+    band = frequency >= low
+    weighted = density[band] ** 2 * power_gain(frequency[band], ratio, period)
+    return float(np.sqrt(np.trapezoid(weighted, frequency[band])))

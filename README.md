@@ -212,6 +212,17 @@ The preamplifier's gain error is inside the architecture's 0.25 % at every point
 -0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C, low-power, and both
 1.62 V, 125 C crossings, schematic with the drawn core extracted; doc/design-notes.md).
 
+### The on-chip reference's benches
+
+cells/reference.spice has its own benches and rows at the end of signoff/sonde.toml (ref_value,
+residual_internal and its seeds and goal rows, ref_line, pm_ref, pm_refbuf, ref_startup, ref_current_fast
+and _lp, ref_off, ref_off_supply, ref_noise) and a planted fault (the PTAT resistor a unit short, which
+fails ref_value). They were run with `signoff sim` at each corner, not yet in a CI run; the figures are in
+doc/datasheet.md. Each deck bench takes 1 to 40 s. The residual_internal bench takes about 170 s a run on
+one core (the trim search, then eight held temperatures at three codes), so its six corner runs and the
+20 seeds of its seeds row add some 75 minutes of CPU to CI, about 10 minutes of wall time on eight cores.
+ref_noise misses its limit at every corner (doc/design-notes.md).
+
 ### CI's time
 
 CI took 5134 s: signoff/sonde.toml's spec stage 3675 s and its three planted faults 1406 s (the model

@@ -158,8 +158,58 @@ The sensor core is drawn (165.2 by 215.3 um); the other blocks are schematic.
 
 ![sensor core layout](sensor_core.png)
 
+## On-chip reference (not yet wired into sonde)
+
+cells/reference.spice is a trimmed current-mode (Banba) bandgap with its own start-up and a unity-gain
+buffer on 49 pF of MIM decoupling. It is designed to drive the vref net while refon is high, so that the
+IP needs no 0.9 V from outside. The pins refon and trim0 to trim4 are not yet brought out on sonde, so
+this release still takes the reference from its pin. You trim it once at 27 C, then trim the reading at
+0 and 100 C as in external mode.
+
+| Pin | Direction | What it is |
+|---|---|---|
+| vdd, vss | supply | as sonde's |
+| spd | input | speed; not used inside, the buffer's bias is the same at both speeds |
+| refon | input | 1: on, drives vref; 0: off, vref high-impedance, some nA from vdd |
+| trim4 to trim0 | input | static code; each step is 1/9 of a 21 kohm unit in the output resistor, 0.27 % of Vref, and code 15 or 16 is nearest 0.9 V at every corner with nominal devices |
+| vref | output | 0.9 V after the trim |
+
+The core is a pnp_05v5 pair of 1 and 8 units in a 3 by 3 common centroid, 1 uA a branch at tt, 27 C.
+The ratio of the CTAT resistors to the PTAT one (about 12.1) is chosen for the smallest residual of the
+reading, not the flattest Vref, so Vref rises by about 200 ppm/K (box method) and the trim of the
+reading removes that slope. Figures from ngspice at the three corners (schematic; the residual bench
+with the drawn sensor core extracted):
+
+| Parameter | Conditions | tt | slow | fast | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Vref after the trim search (code) | 27 C, both speeds | 0.8992 (15) | 0.9005 (15) | 0.9003 (16) | 0.900 +/- 0.2 % | V |
+| Drift, box method | -40 to 125 C, searched code | 199.8 | 201.3 | 197.3 | none | ppm/K |
+| Residual of 8 dVbe / Vref after the two-point trim | worst of the searched and both end codes, fast / low-power | 0.158 / 0.160 | 0.183 / 0.182 | 0.192 / 0.211 | 0.5 (goal 0.25) | C |
+| The same over 20 mismatch seeds, each trimmed | tt, fast speed | 0.138 to 0.341 | | | 0.5 | C |
+| Vref over 1.62 to 1.98 V | 27 C, fast speed | 0.129 | 0.105 | 0.177 | 0.3 | mV |
+| Phase margin, bandgap loop | both speeds | 61.5 | 57.8 | 65.7 | 55 | deg |
+| Phase margin, buffer on its decoupling | fast speed | 68.3 | 69.3 | 69.4 | 55 | deg |
+| Start-up to 0.1 %, worst of 10 us and 1 ms ramps and refon rising | fast speed | 36.2 | 36.9 | 27.3 | 100 | us |
+| Supply current, vcm divider included | fast / low-power | 11.99 / 11.73 | 10.79 / 10.53 | 13.28 / 13.02 | 20 / 15 at tt | uA |
+| Current into vref, refon low | fast speed | | | 0.25 | 10 | nA |
+| Supply current, refon low | fast speed | | | 7.6 | 100 | nA |
+| Noise at vref through sinc3 at R = 2048, flicker included | low-power, estimate from .noise | 82.9 | 85.2 | 78.8 | 30 | uV rms |
+
+![on-chip reference: Vref and the reading's residual at three codes](reference_tt.png)
+
+The 20 seeds ran on the cell before its last changes (half a unit more in the output resistor, the
+buffer's off switch and longer input inverters), which move Vref's scale and the buffer only; the
+low-power residual at tt is from the same earlier cell.
+
+Nearly all of the noise is the pnp units' flicker noise. Through the reading it is some 27 mK rms at
+27 C, more than the sensor's own, so the reference misses its noise budget in this release.
+
 ## Open in this release
 
+- The on-chip reference misses its noise budget: 82.9 uV rms at vref through sinc3 at R = 2048 (tt,
+  estimate from .noise) against 30 uV, from the pnp units' flicker noise (doc/design-notes.md).
+- The on-chip reference is not yet wired into sonde: no refon or trim pins, and no whole-chain run in
+  internal mode.
 - The decimator's Liberty corners reach 100 C and 1.95 V (slow at 1.60 V), not the IP's 125 C and 1.98 V.
 - Resolution at low-power is 13.6 to 16.2 mK (model, CI run of commit bc5854c), short of the
   specification's stretch aim of 10 mK.

@@ -1008,3 +1008,69 @@ decisions against int2's held sign beyond 5 mV, which is the same offset seen fr
 devices, as CI runs them, read an offset of 0 and a band of 1.26 mV. Fix, not made: a wider sweep at the
 same slope (some 600 cycles for -9 to 9 mV) costs about a minute more of CPU in each of the chain and
 model benches' 16 runs in CI, for a figure that only the mismatch runs need.
+
+## Reference: a cascode bias device outside the kit's bins
+
+The first cut of cells/reference.spice biased the mirror's cascodes from a pfet_01v8_lvt diode of
+W/L 0.5/32. The kit's bins stop at L = 20, and ngspice stopped on the missing model before any bench
+ran. Two devices of L = 16 in series stood in for it, and the line fix below replaced both with one.
+
+## Reference: the trim moved the drift
+
+The trim segments were first res_high_po of L = 1.32 um (2.3 kohm), while every other resistor is a
+21 um unit. The short segments carry much more of the heads' resistance, whose temperature coefficient
+differs, so the 71 kohm that the trim adds at code 31 had some 165 ppm/K of its own. Vref's slope then
+moved by 13 ppm/K from code 0 to code 31, and the reading's residual at tt was 0.261 C at code 0, 0.209 C
+at the searched code and 0.154 C at code 31 (residual_internal, tt, fast speed, schematic with the drawn
+core extracted). That is the error that a scale trim is chosen to avoid. Fix: every segment is made of
+the same unit in series and parallel (1/9 to 16/9 of a unit, 37 units in all). The three codes then
+read 0.261, 0.254 and 0.242 C on the same cells, before the ratio change below.
+
+## Reference: a second state in the bandgap's resistive region
+
+A Banba core has a band of currents where the diodes carry almost nothing and each branch's current
+flows in its CTAT resistor. Both amplifier inputs then sit at I R1, the amplifier sees no difference,
+and with its systematic offset at zero (its load is half the mirror at half the current) every current
+in that band balances. The start-up let go at 15 % of the current, inside the band. With 1 mV of offset
+added at the amplifier's input, the start-up bench's 1 ms ramp left vref at 201 mV (tt), and the line
+bench's DC sweep at ff landed once on a solution at 109 mV with Q1's emitter at 178 mV. Fixes: the b
+side's CTAT resistor is half a unit shorter than a's (60.5 against 61 units), so that b sits under a in
+that band and the loop climbs; and the start-up now lets go when Q1's emitter passes an lvt threshold,
+not when the amplifier's current does. With -3 and +3 mV of added offset the reference starts in all
+three cases at tt, slow and fast (-6 mV at tt too), within 36 us after refon rises (hand runs of the
+startup bench's deck). The half unit also moves Vref's slope, so it was sized with the residual: two
+units (61 against 59) gave 0.356 C at tt (0.19 C at -40 C and 0.33 C at 125 C, the other way), half a
+unit 0.160 C.
+
+## Reference: line regulation at the limit
+
+The line bench read 0.302 mV over 1.62 to 1.98 V at tt against 0.3 mV. The output branch's cascode,
+with vbg at 0.89 V under it, had 0.27 V across it at 1.62 V and was close to its knee, while the mirror
+devices held 0.46 V, far more than their need. Fix: mirror devices and cascodes twice as wide (vdsat
+near 0.2 and 0.1 V) and the cascode bias diode at L = 16, which leaves the mirror some 0.3 V. The line
+now reads 0.107 mV at tt, 0.085 mV at slow and 0.151 mV at fast, 27 C.
+
+## Reference: flicker noise of the pnp units (open)
+
+The noise bench reads 81.9 uV rms at vref through sinc3 at R = 2048 (tt, low-power, estimate from .noise)
+against 30 uV. At 10 Hz, 93 % of the output's noise power is the pnps' flicker noise: Q1 alone gives
+14.4 uV/sqrt(Hz) and Q2's eight units 10.4 uV/sqrt(Hz) together, against 3.9 uV/sqrt(Hz) from the
+amplifier's input pair. The kit's card for pnp_05v5_W3p40L3p40 has kf = 4.9e-11 and af = 1.3 on a base
+current of some 28 nA a unit, and the core's gain from dVbe to Vref is about 8.3. The emitter's noise
+voltage falls only as I^-0.35 with the current, and as N^-0.15 with the units in parallel, so reaching
+30 uV this way would need some 17 times the core current, against the 15 uA budget at low-power. Not
+fixed. Ways still open: chopping the core's diode pair, which moves their flicker out of the sinc3 band,
+or a larger Q1 with fewer PTAT units at a higher current density; each changes the block's architecture
+and needs its review.
+
+## Reference: leakage into vref while off
+
+With refon low the buffer's output device XMo (pfet_01v8_lvt, W 44 um) had its gate pulled to vdd, but
+at ff, 1.98 V, 125 C it still passed 68.7 nA into vref against 10 nA, and the reference drew 221 nA from
+vdd (ref_current bench, fast corner). A regular-Vt switch of L = 0.15 um in XMo's source cut that only to
+20 nA: the switch leaked with its drain 50 mV under vdd, and the lvt device behind it passed the same
+current with a gate 50 mV above its source. Fix: the switch (XMos) at L = 1 um, and the six small
+inverters of the trim and refon inputs at L = 0.5 um. Off, the pin then took 0.038 nA and the supply
+7.4 nA at the fast corner. At W = 10 um the switch's 3 kohm degenerated XMo and the line bench rose from
+0.107 to 0.176 mV at tt and to 0.230 mV at fast, so it is W = 40 um: 0.129 and 0.177 mV, with 0.25 nA
+into the pin and 7.6 nA from the supply while off.
