@@ -92,6 +92,21 @@ stability and startup at each crossing; schematic, drawn core extracted). Every 
 | startup, us (100) | 21.1 | 32.8 | 15.8 |
 | rstb_in_reset, mV (250) | 0.012 | 7.2 | 0.016 |
 
+## On-chip reference
+
+The reference's short benches (ref_trim, ref_stability, ref_startup, ref_current) were run once at each
+crossing, fast speed, nominal devices, by `signoff sim benches/crossings.toml BENCH --corner CORNER
+--at speed=1 --samples 0` (not part of `make crossings`). Every row held:
+
+| Crossing | Vref after trim (V) | pm_ref (deg) | pm_refbuf (deg) | Start-up (us) | Supply on (uA) | Into vref, off (nA) | Supply off (nA) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 125 C, low passives | 0.90026 | 65.6 | 69.2 | 28.8 | 13.00 | 0.25 | 7.53 |
+| ss, 1.62 V, -40 C, low passives | 0.89974 | 56.1 | 67.7 | 23.0 | 14.19 | 0.005 | 0.04 |
+| ff, 1.98 V, 125 C, high passives | 0.90129 | 67.4 | 70.8 | 48.1 | 10.19 | 0.25 | 7.59 |
+
+The bandgap loop's margin is thinnest at ss with low passives (56.1 deg against 55), where the core's
+resistors are smallest and its crossover highest.
+
 ## What misses
 
 Nothing at the crossings misses a row. The preamplifier's gain error at 1.62 V and 125 C is -0.213 and

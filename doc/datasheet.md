@@ -185,7 +185,7 @@ with the drawn sensor core extracted):
 | Vref after the trim search (code) | 27 C, both speeds | 0.8992 (15) | 0.9005 (15) | 0.9003 (16) | 0.900 +/- 0.2 % | V |
 | Drift, box method | -40 to 125 C, searched code | 199.8 | 201.3 | 197.3 | none | ppm/K |
 | Residual of 8 dVbe / Vref after the two-point trim | worst of the searched and both end codes, fast / low-power | 0.158 / 0.160 | 0.183 / 0.182 | 0.192 / 0.211 | 0.5 (goal 0.25) | C |
-| The same over 20 mismatch seeds, each trimmed | tt, fast speed | 0.138 to 0.341 | | | 0.5 | C |
+| The same over 20 mismatch seeds, each trimmed at its own code (3 to 26) | tt, fast speed, searched code | 0.136 to 0.330 | | | 0.5 | C |
 | Vref over 1.62 to 1.98 V | 27 C, fast speed | 0.129 | 0.105 | 0.177 | 0.3 | mV |
 | Phase margin, bandgap loop | both speeds | 61.5 | 57.8 | 65.7 | 55 | deg |
 | Phase margin, buffer on its decoupling | fast speed | 68.3 | 69.3 | 69.4 | 55 | deg |
@@ -197,9 +197,10 @@ with the drawn sensor core extracted):
 
 ![on-chip reference: Vref and the reading's residual at three codes](reference_tt.png)
 
-The 20 seeds ran on the cell before its last changes (half a unit more in the output resistor, the
-buffer's off switch and longer input inverters), which move Vref's scale and the buffer only; the
-low-power residual at tt is from the same earlier cell.
+The low-power residual at tt was taken on the cell before its last changes (half a unit more in the
+output resistor, the buffer's off switch and longer input inverters), which move Vref's scale and the
+buffer only. Over the 20 seeds the searched code spreads by 5.3 codes (1.4 %) for one sigma, so a part
+at 3 sigma low would reach code 0.
 
 Nearly all of the noise is the pnp units' flicker noise. Through the reading it is some 27 mK rms at
 27 C, more than the sensor's own, so the reference misses its noise budget in this release.
