@@ -253,6 +253,17 @@ bias has changed since, for its gain at the slow corner, and the gain error at s
 passives, fast speed is now -0.305 %, over that budget (doc/design-notes.md, "Drawn OTA: gain under
 72 dB at the slow corner").
 
+### The on-chip reference's benches
+
+cells/reference.spice has its own benches and rows at the end of signoff/sonde.toml (ref_value,
+residual_internal and its seeds and goal rows, ref_line, pm_ref, pm_refbuf, ref_startup, ref_current_fast
+and _lp, ref_off, ref_off_supply, ref_noise) and a planted fault (the PTAT resistor a unit short, which
+fails ref_value). They were run with `signoff sim` at each corner, not yet in a CI run; the figures are in
+doc/datasheet.md. Each deck bench takes 1 to 40 s. The residual_internal bench takes about 170 s a run on
+one core (the trim search, then eight held temperatures at three codes), so its six corner runs and the
+20 seeds of its seeds row add some 75 minutes of CPU to CI, about 10 minutes of wall time on eight cores.
+ref_noise misses its limit at every corner (doc/design-notes.md).
+
 ### CI's time
 
 CI took 2435 s on eight cores: signoff/sonde.toml's spec stage 2074 s, its three planted faults 317 s, and
