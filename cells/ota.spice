@@ -15,14 +15,11 @@ XMnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36
 * 0.6 to 17 uA over the four instances, both speeds and the corners, and a drop sized for the sinks at
 * 1 uA starves the output range at 17 uA. A density ratio tracks vdsat in weak and strong inversion.
 XMpc vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* nmos replica: 12 times the cascodes' density at full bias, 48 at a quarter, where XSn opens. One
-* unit left the sinks 0.11 V at slow, -40 C, a quarter bias, and the gain 71 dB against 72.
-XMcn vcn vcn n0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMcn1 n0 vcn n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMcn2 n1 vcn n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMcn3 n2 vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 4/0.15 bypass, under 1 mV at 8 uA
-XSn n0 spd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nmos replica: 12 times the cascodes' density at both speeds. It leaves the sinks 0.11 V at slow, -40 C,
+* a quarter bias, and the gain under 72 dB there; two, three and four units in series at a quarter bias
+* lifted that gain but put int1's output common mode 15 to 23 mV off its held operating point at fast,
+* low-power (cm_mismatch_int1, 10 mV), so it stays one unit (doc/design-notes.md).
+XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pmos replica: about 30 times the cascodes' density at full bias (XMcb and XMcs1), 64 at a quarter,
 * where XSs opens. XMcb alone left the top sources 0.14 V at slow, -40 C, and the gain 67 dB; XMcs1 at
 * l=1.75 took 0.19 % more of the preamp's gain error at 1.62 V, 125 C, so it is shorter. The units are

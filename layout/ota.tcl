@@ -84,8 +84,6 @@ set nb_w 18
 set nb_l 2
 set cn_w 0.5
 set cn_l 1
-set nbypass_w 4
-set nbypass_l 0.15
 
 # signal path
 set pair_w 50
@@ -489,8 +487,7 @@ riser_tap vdd $top_y0 m1
 # ---- bias -----------------------------------------------------------------------------------------
 # Over the top sources: XMpb, XMib's units and XMpc in one row at the top sources' l; right of them the
 # four replica units in series (XMcs3 at vdd to XMcb at vcp), the speed bypass XSs and the inverter's
-# pmos; left of them the nmos replica's four units (XMcn at vcn to XMcn3 at vss), its bypass XSn and
-# the inverter's nmos.
+# pmos; left of them the nmos replica XMcn and the inverter's nmos.
 
 puts "ota: bias"
 set bias_y0 [expr {[row_top top] + 3.5}]
@@ -523,11 +520,9 @@ set bypass_x0 [expr {[row_end replica_top] + 2.3}]
 row bypass sky130_fd_pr__pfet_01v8 $bypass_w $bypass_l 1 $bypass_x0 $bias_y0 {XSs} viagb 100
 set invp_x0 [expr {[row_end bypass] + 2.3}]
 row invp sky130_fd_pr__pfet_01v8 $invp_w $inv_l 1 $invp_x0 $bias_y0 {XIp} viagb 100
-set cn_x0 [expr {[row_get bias x0] - 2.0 - 4 * [unit_pitch 1 $cn_l]}]
-row cn sky130_fd_pr__nfet_01v8 $cn_w $cn_l 1 $cn_x0 $bias_y0 {XMcn XMcn1 XMcn2 XMcn3} viagb 100
-set nbypass_x0 [expr {$cn_x0 - 1.5 - [unit_pitch 1 $nbypass_l]}]
-row nbypass sky130_fd_pr__nfet_01v8 $nbypass_w $nbypass_l 1 $nbypass_x0 $bias_y0 {XSn} viagb 100
-set invn_x0 [expr {$nbypass_x0 - 1.5 - [unit_pitch 1 $inv_l]}]
+set cn_x0 [expr {[row_get bias x0] - 2.0 - 1 * [unit_pitch 1 $cn_l]}]
+row cn sky130_fd_pr__nfet_01v8 $cn_w $cn_l 1 $cn_x0 $bias_y0 {XMcn} viagb 100
+set invn_x0 [expr {$cn_x0 - 1.5 - [unit_pitch 1 $inv_l]}]
 row invn sky130_fd_pr__nfet_01v8 $invn_w $inv_l 1 $invn_x0 $bias_y0 {XIn} viagb 100
 
 # one vdd rail under every pmos ring, one vss rail under the three nmos rings
@@ -566,26 +561,16 @@ via1 [stripe_x bypass 0 1] $m1_y
 hwire metal2 $m1_y [rep_stripe 2 0] [stripe_x bypass 0 1]
 vwire metal1 [stripe_x bypass 0 0] $bias_y0 [expr {$bias_y0 + $foot + 0.2}] 0.23
 
-# nmos replica: drains and sources chained as the pmos one's, XMcn a diode up to the vcn track that
-# runs from XMpc, XMcn3's source on the rail
-set cn_chain_y [expr {$bias_y0 + $foot + $cn_w / 2.0}]
-for {set unit 0} {$unit < 3} {incr unit} {
-    hwire metal1 $cn_chain_y [stripe_x cn $unit 1] [stripe_x cn [expr {$unit + 1}] 0] 0.3
-}
+# nmos replica: XMcn a diode up to the vcn track that runs from XMpc, its source on the rail
 gate_bar cn vcn 0
 gate_tie cn 0 0
-vwire metal1 [stripe_x cn 3 1] $bias_y0 [expr {$bias_y0 + $foot + 0.2}] 0.23
+vwire metal1 [stripe_x cn 0 1] $bias_y0 [expr {$bias_y0 + $foot + 0.2}] 0.23
 set cn_gate [gate_up cn 0 $vcn_y]
 
-# n0: the chain between XMcn and XMcn1, to the nmos bypass's drain; its source on vss
-via1 [stripe_x cn 0 1] $cn_chain_y
-via1 [stripe_x nbypass 0 1] $cn_chain_y
-hwire metal2 $cn_chain_y [stripe_x nbypass 0 1] [stripe_x cn 0 1]
-vwire metal1 [stripe_x nbypass 0 0] $bias_y0 [expr {$bias_y0 + $foot + 0.2}] 0.23
 hwire metal2 $vcn_y $cn_gate [lindex [dict get $extents bias vcn] 1]
 riser_tap vcn $vcn_y m2
 
-# the inverter: spd from its pin to both gates and XSn's, spdb from both drains to XSs's gate
+# the inverter: spd from its pin to both gates, spdb from both drains to XSs's gate
 set spdb_y [expr {$bias_y0 + $bypass_w + 3.0}]
 set spd_y [expr {$spdb_y + 1.0}]
 vwire metal1 [stripe_x invn 0 0] $bias_y0 [expr {$bias_y0 + $foot + 0.2}] 0.23
@@ -599,7 +584,6 @@ vwire metal2 $invp_drain [expr {$bias_y0 + $foot + $invp_w / 2.0}] $spdb_y
 set bypass_gate [gate_up bypass 0 $spdb_y]
 hwire metal2 $spdb_y $invn_drain $invp_drain
 set invn_gate [gate_up invn 0 $spd_y]
-gate_up nbypass 0 $spd_y
 set invp_gate [gate_up invp 0 $spd_y]
 set spd_left [expr {$invn_x0 - 1.5}]
 hwire metal2 $spd_y $spd_left $invp_gate

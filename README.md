@@ -67,7 +67,7 @@ pair's axis. From the bottom: the CMFB capacitors (Cs1 and Cs2 abutted on the ax
 them), the CMFB switches in an nmos and a pmos row, the sinks (ABBAABBA) with the output capacitors at
 their sides, the nmos cascodes (ABBA), the tail with the vbn diode and XMnc at its centre, the input pair
 (dummy, ABBA, dummy), the pmos cascodes and the top sources (each interleaved ABBA...), and on top the
-pmos bias row with the cascode replicas and the speed bypasses. Every row sits on one shared guard ring,
+pmos bias row with the cascode replicas and the pmos replica's speed bypass. Every row sits on one shared guard ring,
 and every net that leaves a row climbs on its own metal3 riser. `make layout` writes
 build/layout/ota.gds and doc/ota.png.
 
@@ -75,8 +75,8 @@ build/layout/ota.gds and doc/ota.png.
 
 signoff/ota.toml signs the drawn OTA off alone: DRC, LVS against cells/ota.spice, capacitance
 extraction, and the OTA's DC gain on the extracted netlist (at least 72 dB, biased as the preamplifier's,
-every corner and both speeds), with a planted layout fault that LVS must catch. signoff/sonde.toml still
-simulates the OTA's schematic.
+every corner and both speeds), with a planted layout fault that LVS must catch. signoff/sonde.toml
+simulates its extraction in all four of its uses (sensor loop, preamplifier, int1, int2) in every bench.
 
 ## Results
 

@@ -693,7 +693,7 @@ and the two rows clashed. Units of unequal height now keep a 1.0 um gap between 
 left XMRF's and XMR1's wells 0.47 um apart (nwell.2a, hvi.5), under the 1.27 um rule, so nwell is painted
 across it and both sit in one well on rtail, where both bodies are tied.
 
-## Drawn OTA: gain under 72 dB at the slow corner
+## Drawn OTA: gain under 72 dB at the slow corner (open at low-power)
 
 The first complete drawing of the OTA passed DRC and LVS, but its gain row did not: ota_gain read
 66.98 dB at slow, fast speed and 70.80 dB at slow, low-power (signoff run signoff/ota.toml,
@@ -704,9 +704,10 @@ density, left the top sources 0.14 V of Vsd against a vdsat of 0.08 V. Their out
 bias the nmos replica left the sinks 0.107 V, where their output conductance (1.55 uS) was five times
 the top sources', and both halves of the output held some 100 Mohm.
 
-Fix. The pmos replica's bypass now shorts only the two units next to vdd, so XMcb and XMcs1 set vcp at
-full bias. The nmos replica is four units in series, and a bypass XSn driven by spd shortens it to
-XMcn alone at full bias, so the sinks get more Vds only at a quarter bias.
+Fix, kept: the pmos replica's bypass now shorts only the two units next to vdd, so XMcb and XMcs1 set vcp
+at full bias. Tried and not kept (below): the nmos replica as four units in series, with a bypass XSn
+driven by spd shortening it to XMcn alone at full bias, so that the sinks got more Vds only at a quarter
+bias.
 
 XMcs1 at the units' own l (1.75) gave 73.4 dB at slow, fast speed, but took the top of the output
 range at 1.62 V, 125 C. The preamplifier's gain error at ss, 1.62 V, 125 C, low passives, fast speed
@@ -730,9 +731,20 @@ Extracted (signoff run signoff/ota.toml), in dB:
 
 Phase margins did not suffer (signoff sim signoff/sonde.toml stability --samples 0, OTA schematic,
 worse phase): at tt pm_int2 is 66.8 deg at fast speed and 72.0 at low-power, and at fast, fast speed
-pm_loop, pm_preamp, pm_int1 and pm_int2 are 62.3, 75.1, 65.5 and 60.1 deg (58.1 deg for pm_int2 before),
-every cm_mismatch 6.3 mV or less. The preamplifier's gain error at ss, 1.62 V, 125 C is now over the
-architecture's 0.25 % budget (open). The ff, 1.62 V, 125 C crossing and the whole chain at both crossings were not run again.
+pm_loop, pm_preamp, pm_int1 and pm_int2 are 62.3, 75.1, 65.5 and 60.1 deg (58.1 deg for pm_int2 before).
+But at fast, low-power the same run put int1's and int2's output common mode 27.2 and 12.4 mV off their
+held operating points (cm_mismatch_int1 and _int2, 10 mV, met before at 7.1 and 5.7 mV), and the
+extracted OTA 15.6 and 12.3 mV. The nmos replica's series units were the cause: with the pmos change kept
+and the nmos replica back at one unit, the same bench read 7.1 and 5.7 mV (schematic). Two and three
+units at a quarter bias (each drawn, extracted and run: signoff sim stability --corner fast --at speed=0)
+read 23.0 and 10.3 mV and 14.9 and 11.7 mV; both signed off in signoff/ota.toml, so the gain was there.
+Since cm_mismatch_int1 was met and ota_gain is new, the nmos replica is one unit again, and ota_gain at
+slow, low-power stays missed at 70.72 dB (extracted; 72.61 at tt, low-power, 72.60 at slow, fast speed,
+73.8 to 76.3 elsewhere) in signoff/pending with these three tries. What would lift it without moving
+int1's common mode is not known yet; the sinks' Vds at a quarter bias is what limits it.
+
+The preamplifier's gain error at ss, 1.62 V, 125 C is now over the architecture's 0.25 % budget (open).
+The ff, 1.62 V, 125 C crossing and the whole chain at both crossings were not run again.
 
 ## The chain at tt, -40 C took a third more timepoints than at 27 C (open)
 
