@@ -294,6 +294,7 @@ Other figures:
 |---|---|---|---|
 | Crossings (ff at 1.62 V, 125 C; passives against transistors) | every row met: ratio, settle, stability and startup on the final circuits (signoff sim benches/crossings.toml on e635993), the chain at 0.217 to 0.259 %FS at both 1.62 V, 125 C points with the plated flops (on d4a81a7, before the OTA's speed switch): doc/crossings.md | the runs named in doc/crossings.md | schematic, drawn core extracted |
 | Chain density offset over seeds 1 to 10, tt, 27 C, fast | -0.42 to +0.33 %FS, mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K (nominal devices 30.43 C). At seeds 1, 5, 6, 8 and 10 the chain bench stopped after the chain's figures, in the model's comparator run (doc/design-notes.md, "Chain bench under mismatch") | `make offset-mismatch JOBS=4` on commit c2ea2a7, whose circuits are those of the CI run | schematic, drawn core extracted |
+| A decimated code from the transistors, `make full-conversion` (tt, 27 C, fast speed, the decimator's RTL in the same ngspice run through d_cosim on Icarus) | code 8984069 at the first valid strobe, clock 3072 after the restart as expected, equal to the bit-true sinc3 (model/sonde/sinc3.py) on the run's own bitstream (difference 0); 1651 ones in 3083 clocks, the RTL's monitor and the bitstream agreeing at every one of its 192 lines; density 0.535492 against 8 dVbe / Vref = 0.536567 over sinc3's window (0.107 %FS), the temperature read 30.38 C; 593275 timepoints (189.7 a period), 7081 s of CPU for the ngspice process (ngspice's own trantime figure 9251 s), 2 h 42 min of wall time with CI and other runs sharing the machine | a clean clone of 79da0aa (before the drawn OTA) | schematic, drawn core extracted; decimator RTL |
 | The main command, `make convert` | exit status 0; progress every 5 % of the run; density 0.535429 against 0.536567 expected, the temperature read 30.34 C (with the mean of the run's vref net; 30.42 C with the datasheet's nominal 0.9 V), agreement 0.030 %FS; doc/chain_tt_fast.png written; 12.5 minutes of wall time and 712 s of transient CPU, with other runs sharing the machine | a clean clone of 79da0aa with an empty HOME | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
@@ -311,8 +312,8 @@ doc/chain_tt_fast.png with the integrators and the bitstream. It fails only when
     make convert
 
 Run the whole chain with the decimator's RTL in the same ngspice run (d_cosim on Icarus) through the
-first valid code, and check that code against the bit-true sinc3 on the run's own bitstream (some three
-hours on one core; `CLOCKS=60` stops it 60 clocks after the restart, to check the connections):
+first valid code, and check that code against the bit-true sinc3 on the run's own bitstream (about two hours
+of CPU on one core, 7081 s on 79da0aa; `CLOCKS=60` stops it 60 clocks after the restart, to check the connections):
 
     make full-conversion
 
