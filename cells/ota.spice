@@ -10,27 +10,22 @@ XMpb vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.
 * nmos unit, 36 um per ib at l=2, as the sinks
 XMnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* cascode bias: replicas of the cascodes at the same l, each a chain of units that spd shortens
+* cascode bias: replicas of the cascodes at the same l, nmos at 12 and pmos at 17 times their current density
 * A replica at the cascodes' own density over a fixed res_high_po drop cannot serve every use: ib spans
 * 0.6 to 17 uA over the four instances, both speeds and the corners, and a drop sized for the sinks at
 * 1 uA starves the output range at 17 uA. A density ratio tracks vdsat in weak and strong inversion.
 XMpc vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* nmos replica: 12 times the cascodes' density at both speeds. It leaves the sinks 0.11 V at slow, -40 C,
-* a quarter bias, and the gain under 72 dB there; two, three and four units in series at a quarter bias
-* lifted that gain but put int1's output common mode 15 to 23 mV off its held operating point at fast,
-* low-power (cm_mismatch_int1, 10 mV), so it stays one unit (doc/design-notes.md).
 XMcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* pmos replica: about 30 times the cascodes' density at full bias (XMcb and XMcs1), 64 at a quarter,
-* where XSs opens. XMcb alone left the top sources 0.14 V at slow, -40 C, and the gain 67 dB; XMcs1 at
-* l=1.75 took 0.19 % more of the preamp's gain error at 1.62 V, 125 C, so it is shorter. The units are
-* as wide as one full-bias replica, because narrow fingers shift its Vt (0.7 um ones cost 9 % of the
-* gain at tt).
+* pmos replica: at a quarter bias spd opens XSs, and three more units in series make it four times as
+* long. n VT ln 17 left the top sources 0.11 to 0.14 V there, where their ro is a sixth of its value at
+* 0.2 V, and the upper swing at 1.62 V, 125 C binds at full bias only. The units are as wide as the
+* full-bias replica, because narrow fingers shift its Vt (0.7 um ones cost 9 % of the gain at tt).
 XMcb vcp vcp m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1.75 nf=1 ad=1.183 as=1.183 pd=8.74 ps=8.74
-XMcs1 m0 vcp m1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1.35 nf=1 ad=1.183 as=1.183 pd=8.74 ps=8.74
+XMcs1 m0 vcp m1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1.75 nf=1 ad=1.183 as=1.183 pd=8.74 ps=8.74
 XMcs2 m1 vcp m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1.75 nf=1 ad=1.183 as=1.183 pd=8.74 ps=8.74
 XMcs3 m2 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=1.75 nf=1 ad=1.183 as=1.183 pd=8.74 ps=8.74
 * 10/0.15 bypass, 2 mV at 8 uA; spdb from a local inverter
-XSs m1 spdb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSs m0 spdb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XIn spdb spd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIp spdb spd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMnc vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58

@@ -8,8 +8,9 @@ with simulations of its own (V1 to V7): the chain at tt, 27 C at both speeds, th
 single-block decks at slow and fast. Each case below held. The table gives its severity, the fix that
 went into the design (or that it still needs), and the test or run that covers it. Whether each test has
 been built and what it has shown is kept in doc/review.md. The corners landing was reviewed once more
-(W1 to W6, and P1 to P3 on its repairs), and the landing with the model and the decimator once more
-(X1 to X5).
+(W1 to W6, and P1 to P3 on its repairs), the landing with the model and the decimator once more
+(X1 to X5), and the plan's parts beyond the specification (the chain runs in CI, the drawn OTA and the
+on-chip reference) once more (Q1 to Q6).
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +268,47 @@ been built and what it has shown is kept in doc/review.md. The corners landing w
        progress every 5 % of the run, then the density and the temperature read, and writes the plot; it
        fails only when the run fails.
      - `make convert` on a clean clone with an empty HOME.
+   * - Q1
+     - The plan's 20 ppm/K drift limit and the residual row cannot both hold: a Banba bandgap tuned for
+       its flattest Vref is curved, and leaves 0.69 C at -40 C in the reading from the reference alone.
+     - serious
+     - The ratio of the CTAT to the PTAT resistors is set for the smallest residual of the reading
+       (about 12.1 in cells/reference.spice), and Vref's drift is printed with no limit.
+     - residual_internal at every corner and both speeds, residual_internal_seeds over 20 seeds at tt,
+       each trimmed, and the trim bench's printed drift (benches/ref_trim.sp, benches/residual_internal.py).
+   * - Q2
+     - A trim of the PTAT resistor turns every non-PTAT error of Vref (the amplifier's offset times its
+       gain, the resistor ratio, the mirror) into drift, some 20 ppm/K for each 0.6 %.
+     - moderate
+     - The trim scales the output resistor (trim0..trim4, steps of a ninth of a unit), a scale error
+       that the reading's two-point trim removes.
+     - residual_internal at the searched code and at both end codes; residual_internal_seeds.
+   * - Q3
+     - The vcm divider's 5.4 uA does not scale with speed, so an output stage scaled by spd would not fit
+       the current budget.
+     - serious
+     - The buffer's output device is not scaled by spd; low-power budget 15 uA.
+     - ref_current_fast and ref_current_lp at tt (benches/ref_current.sp).
+   * - Q4
+     - A trim of +/-8 % in 32 codes is a 0.5 % step, coarser than Vref's +/-0.2 %.
+     - moderate
+     - +/-4 % in 32 steps (0.27 % a step, a ninth of a 21 kohm unit).
+     - ref_value after the trim search at every corner and both speeds (benches/ref_trim.sp).
+   * - Q5
+     - A change of refon during conversions was not handled: vref decays, int1 saturates, and valid stays
+       high over corrupted conversions.
+     - moderate
+     - refon synchronised like speed in the clock generator, a change restarting the chain; the datasheet
+       asks for a change only while rst_n is low. Not built yet: sonde has no refon pin
+       (signoff/pending, sonde_refon_trim_pins).
+     - the startup bench's case that toggles refon, and the decimator's reset test, once the pin is in.
+   * - Q6
+     - The plan's count of chain runs in CI left out the internal-mode run, and the extracted OTA slows
+       each run.
+     - moderate
+     - Ten external-mode runs and one internal-mode run at tt, 27 C, fast speed in CI; the internal mode's
+       other points as a make target. Not built yet (signoff/pending, chain_internal).
+     - .ci/run's printed wall time and the README's stage times.
 
 Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
 ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a

@@ -74,7 +74,7 @@ set ib_units 2
 set leg_w 40
 set rep_w 4.08
 set rep_l 1.75
-set rep_short_l 1.35
+set rep_short_l 1.75
 set bypass_w 10
 set bypass_l 0.15
 set invn_w 0.42
@@ -505,7 +505,8 @@ wire_row bias $nets $tr
 
 # the replica stack and the bypass, each on a ring of its own
 set rep_x0 [expr {[row_end bias] + 4.5}]
-# XMcs1 is shorter: three rows of one height, abutted so that they share their ring edges
+# XMcs1 in a row of its own, as drawn for a shorter l: three rows of one height, abutted so that they
+# share their ring edges
 row replica sky130_fd_pr__pfet_01v8_lvt $rep_w $rep_l 1 $rep_x0 $bias_y0 {XMcs3 XMcs2} viagb 100
 row replica_short sky130_fd_pr__pfet_01v8_lvt $rep_w $rep_short_l 1 [row_end replica] $bias_y0 {XMcs1} viagb 100
 row replica_top sky130_fd_pr__pfet_01v8_lvt $rep_w $rep_l 1 [row_end replica_short] $bias_y0 {XMcb} viagb 100
@@ -554,11 +555,11 @@ via1 [rep_stripe 3 1] $vcp_y
 hwire metal2 $vcp_y [dict get $risers vcp] [rep_stripe 3 1]
 riser_tap vcp $vcp_y m2
 
-# m1: the chain between XMcs2 and XMcs1, to the bypass's drain; the bypass's source on vdd
-set m1_y [expr {$bias_y0 + 2.4}]
-via1 [rep_stripe 2 0] $m1_y
-via1 [stripe_x bypass 0 1] $m1_y
-hwire metal2 $m1_y [rep_stripe 2 0] [stripe_x bypass 0 1]
+# m0: the chain between XMcs1 and XMcb, to the bypass's drain; the bypass's source on vdd
+set m0_y [expr {$bias_y0 + 2.4}]
+via1 [rep_stripe 3 0] $m0_y
+via1 [stripe_x bypass 0 1] $m0_y
+hwire metal2 $m0_y [rep_stripe 3 0] [stripe_x bypass 0 1]
 vwire metal1 [stripe_x bypass 0 0] $bias_y0 [expr {$bias_y0 + $foot + 0.2}] 0.23
 
 # nmos replica: XMcn a diode up to the vcn track that runs from XMpc, its source on the rail
@@ -819,7 +820,7 @@ foreach {phase key} {ph1 n ph1b p ph2 n ph2b p rstb p} {
 foreach net {fn fp sn sp tail vbn vcn vcp cmc lp ln x} {
     name_net $net metal3 {*}[riser_label $net]
 }
-name_net m1 metal2 [expr {[stripe_x bypass 0 1] - 1.2}] [expr {$m1_y - 0.1}] [expr {[stripe_x bypass 0 1] - 0.6}] [expr {$m1_y + 0.1}]
+name_net m0 metal2 [expr {[stripe_x bypass 0 1] - 1.2}] [expr {$m0_y - 0.1}] [expr {[stripe_x bypass 0 1] - 0.6}] [expr {$m0_y + 0.1}]
 name_net spdb metal2 [expr {$invn_drain + 1.0}] [expr {$spdb_y - 0.1}] [expr {$invn_drain + 1.6}] [expr {$spdb_y + 0.1}]
 
 # report the OTA's size

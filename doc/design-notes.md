@@ -704,22 +704,23 @@ density, left the top sources 0.14 V of Vsd against a vdsat of 0.08 V. Their out
 bias the nmos replica left the sinks 0.107 V, where their output conductance (1.55 uS) was five times
 the top sources', and both halves of the output held some 100 Mohm.
 
-Fix, kept: the pmos replica's bypass now shorts only the two units next to vdd, so XMcb and XMcs1 set vcp
-at full bias. Tried and not kept (below): the nmos replica as four units in series, with a bypass XSn
+Fix tried: the pmos replica's bypass shorting only the two units next to vdd, so that XMcb and XMcs1 set
+vcp at full bias. It was in the CI run of 3b3bf73 and was taken out after it ("The extracted OTA
+restarted the chain at slow, fast speed" below). Tried and not kept (below): the nmos replica as four units in series, with a bypass XSn
 driven by spd shortening it to XMcn alone at full bias, so that the sinks got more Vds only at a quarter
 bias.
 
 XMcs1 at the units' own l (1.75) gave 73.4 dB at slow, fast speed, but took the top of the output
 range at 1.62 V, 125 C. The preamplifier's gain error at ss, 1.62 V, 125 C, low passives, fast speed
 (signoff sim benches/crossings.toml settle, schematic) grew from -0.217 % to -0.402 %. XMcs1 at
-l=1.35 is the compromise kept:
+l=1.35 was the compromise tried:
 
 | XMcs1 | ota_gain at slow, fast speed (schematic) | Preamp gain error at ss, 1.62 V, 125 C |
 |---|---|---|
 | none (before) | 67.27 dB | -0.217 % |
 | 4.08/1.75 | 73.36 dB | -0.402 % |
 | 6.12/1.75 | 72.51 dB | -0.274 % |
-| 4.08/1.35 (kept) | 72.82 dB | -0.305 % |
+| 4.08/1.35 | 72.82 dB | -0.305 % |
 
 Extracted (signoff run signoff/ota.toml), in dB:
 
@@ -738,9 +739,10 @@ extracted OTA 15.6 and 12.3 mV. The nmos replica's series units were the cause: 
 and the nmos replica back at one unit, the same bench read 7.1 and 5.7 mV (schematic). Two and three
 units at a quarter bias (each drawn, extracted and run: signoff sim stability --corner fast --at speed=0)
 read 23.0 and 10.3 mV and 14.9 and 11.7 mV; both signed off in signoff/ota.toml, so the gain was there.
-Since cm_mismatch_int1 was met and ota_gain is new, the nmos replica is one unit again, and ota_gain at
-slow, low-power stays missed at 70.72 dB (extracted; 72.61 at tt, low-power, 72.60 at slow, fast speed,
-73.8 to 76.3 elsewhere) in signoff/pending with these three tries. What would lift it without moving
+Since cm_mismatch_int1 was met and ota_gain is new, the nmos replica is one unit again; with the pmos
+change, ota_gain at slow, low-power read 70.72 dB (extracted; 72.61 at tt, low-power, 72.60 at slow, fast
+speed, 73.8 to 76.3 elsewhere). Without it, as the OTA now is, 66.96 dB at slow, fast speed and 70.80 at
+slow, low-power (signoff/pending). What would lift it without moving
 int1's common mode is not known yet; the sinks' Vds at a quarter bias is what limits it.
 
 The preamplifier's gain error at ss, 1.62 V, 125 C is now over the architecture's 0.25 % budget (open).
@@ -1159,3 +1161,28 @@ inverters of the trim and refon inputs at L = 0.5 um. Off, the pin then took 0.0
 7.4 nA at the fast corner. At W = 10 um the switch's 3 kohm degenerated XMo and the line bench rose from
 0.107 to 0.176 mV at tt and to 0.230 mV at fast, so it is W = 40 um: 0.129 and 0.177 mV, with 0.25 nA
 into the pin and 7.6 nA from the supply while off.
+
+## The extracted OTA restarted the chain at slow, fast speed (open)
+
+With the drawn OTA's extraction in every bench and its pmos cascode replica at two units at full bias
+(XMcs1 at l=1.35, for ota_gain at slow), the CI run on a clean clone of 3b3bf73 met every phase-margin
+and common-mode row on the extracted OTA, but the chain at slow, fast speed restarted itself: rstb rose
+at 44.5 us, the release, and again at 68.5 us, with rst_n and speed steady, so chain_corners had no
+figure there. It is the kind of solver event described above ("The chain restarted itself at slow"):
+the clock generator's flops hold some 20 fC a storage node, and a change of the circuit's timing moves
+where the solver's steps fall. The other nine chain runs had one release each: density error 0.068 to
+0.136 %FS (0.071 at tt, 27 C, fast speed against 0.114 on the schematic OTA), with about the same
+timepoints a period (188.8 against 187.3 at tt, 27 C, fast speed) but nearly twice the transient CPU
+(1719 against 947 s there, 3269 against 1622 s at tt, -40 C), with a full-conversion run sharing the
+machine besides; the chains alone took 55 minutes of the run's wall time.
+
+The extracted OTA in every bench and the pmos replica's change were taken out again, so that the
+circuits of every chain are those of the CI runs before (79da0aa), whose chains released once at every
+point; the OTA stays drawn, to the circuit that every bench simulates, and signed off alone in
+signoff/ota.toml. A mend needs runs at slow, fast speed on the CI deck and on the same deck with its
+stop moved, and then every chain point: storage nodes of more charge in the clock generator's flops
+(with the startup bench's rstb_in_reset at low supply), or fewer flops holding a 1 through the run.
+Figures of that run on the extracted OTA, worst over the six points (stability bench): pm_loop 62.3,
+pm_preamp 74.7, pm_int1 65.9, pm_int2 61.9 deg, all at fast, fast speed; cm_mismatch_int1 7.16 mV at
+fast, low-power. The settle bench at slow, 125 C read the preamp's gain error as -0.151 % (low-power)
+and -0.153 % (fast speed); the same bench on the schematic of that circuit -0.157 and -0.160 %.
