@@ -256,14 +256,27 @@ speed (signoff/pending, budget_preamp_gain_error).
 
 ### The on-chip reference's benches
 
-cells/reference.spice has its own benches and rows at the end of signoff/sonde.toml (ref_value,
-residual_internal and its seeds and goal rows, ref_line, pm_ref, pm_refbuf, ref_startup, ref_current_fast
-and _lp, ref_off, ref_off_supply, ref_noise) and a planted fault (the PTAT resistor a unit short, which
-fails ref_value). They were run with `signoff sim` at each corner, not yet in a CI run; the figures are in
-doc/datasheet.md. Each deck bench takes 1 to 40 s. The residual_internal bench takes about 170 s a run on
-one core (the trim search, then eight held temperatures at three codes), so its six corner runs and the
-20 seeds of its seeds row add some 75 minutes of CPU to CI, about 10 minutes of wall time on eight cores.
-ref_noise misses its limit at every corner (doc/design-notes.md).
+cells/reference.spice (a leaf, not yet inside sonde: signoff/pending, sonde_refon_trim_pins) has its own
+benches and rows at the end of signoff/sonde.toml and a planted fault (its PTAT resistor a unit short,
+which fails ref_value). From the CI run on a clean clone of 5b76d85 (schematic; the residual bench with
+the drawn sensor core extracted), every corner and both speeds unless named:
+
+| Row | Figure | Limit |
+|---|---|---|
+| ref_value (trim search at 27 C) | 0.8992 to 0.9007 V | 0.900 V +/- 0.2 % |
+| residual_internal, and its goal | 0.158 to 0.199 C | 0.5 C (goal 0.25 C) |
+| residual_internal_seeds (20 seeds at tt, fast speed, each trimmed) | 0.136 to 0.330 C | 0.5 C |
+| ref_line (1.62 to 1.98 V, 27 C) | 0.103 to 0.177 mV | 0.3 mV |
+| pm_ref, pm_refbuf | 57.8 deg (slow), 67.8 deg (tt, low-power) | 55 deg |
+| ref_startup | 26.1 to 36.9 us | 100 us |
+| ref_current_fast, ref_current_lp (tt) | 11.99 and 11.73 uA | 20 and 15 uA |
+| ref_off, ref_off_supply (fast, refon low) | 0.25 nA into vref, 7.6 nA from vdd | 10 and 100 nA |
+| ref_noise (low-power, through sinc3 at R = 2048, an estimate from .noise) | 78.8 to 85.2 uV | 30 uV, missed (signoff/pending) |
+
+ref_noise is missed at every corner: 93 % of it is the pnp units' flicker noise on the kit's card
+(doc/design-notes.md). The residual_internal bench takes 3 to 5 minutes a run with the machine shared
+(the trim search, then eight held temperatures at three codes), so its six corner runs and 20 seeds add
+the most of the reference's time to CI.
 
 ### CI's time
 
@@ -295,7 +308,7 @@ Other figures:
 |---|---|---|---|
 | Crossings (ff at 1.62 V, 125 C; passives against transistors) | every row met: ratio, settle, stability and startup on the final circuits (signoff sim benches/crossings.toml on e635993), the chain at 0.217 to 0.259 %FS at both 1.62 V, 125 C points with the plated flops (on d4a81a7, before the OTA's speed switch): doc/crossings.md | the runs named in doc/crossings.md | schematic, drawn core extracted |
 | Chain density offset over seeds 1 to 10, tt, 27 C, fast | -0.42 to +0.33 %FS, mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K (nominal devices 30.43 C). At seeds 1, 5, 6, 8 and 10 the chain bench stopped after the chain's figures, in the model's comparator run (doc/design-notes.md, "Chain bench under mismatch") | `make offset-mismatch JOBS=4` on commit c2ea2a7, whose circuits are those of the CI run | schematic, drawn core extracted |
-| A decimated code from the transistors, `make full-conversion` (tt, 27 C, fast speed, the decimator's RTL in the same ngspice run through d_cosim on Icarus) | code 8984069 at the first valid strobe, clock 3072 after the restart as expected, equal to the bit-true sinc3 (model/sonde/sinc3.py) on the run's own bitstream (difference 0); 1651 ones in 3083 clocks, the RTL's monitor and the bitstream agreeing at every one of its 192 lines; density 0.535492 against 8 dVbe / Vref = 0.536567 over sinc3's window (0.107 %FS), the temperature read 30.38 C; 593275 timepoints (189.7 a period), 7081 s of CPU for the ngspice process (ngspice's own trantime figure 9251 s), 2 h 42 min of wall time with CI and other runs sharing the machine | a clean clone of 79da0aa (before the drawn OTA) | schematic, drawn core extracted; decimator RTL |
+| A decimated code from the transistors, `make full-conversion` (tt, 27 C, fast speed, the decimator's RTL in the same ngspice run through d_cosim on Icarus) | code 8984069 at the first valid strobe, clock 3072 after the restart as expected, equal to the bit-true sinc3 (model/sonde/sinc3.py) on the run's own bitstream (difference 0); 1651 ones in 3083 clocks, the RTL's monitor and the bitstream agreeing at every one of its 192 lines; density 0.535492 against 8 dVbe / Vref = 0.536567 over sinc3's window (0.107 %FS), the temperature read 30.38 C; 593275 timepoints (189.7 a period), 7081 s of CPU for the ngspice process (ngspice's own trantime figure 9251 s), 2 h 42 min of wall time with CI and other runs sharing the machine | a clean clone of 79da0aa, whose circuits are those of the last CI run | schematic, drawn core extracted; decimator RTL |
 | The main command, `make convert` | exit status 0; progress every 5 % of the run; density 0.535429 against 0.536567 expected, the temperature read 30.34 C (with the mean of the run's vref net; 30.42 C with the datasheet's nominal 0.9 V), agreement 0.030 %FS; doc/chain_tt_fast.png written; 12.5 minutes of wall time and 712 s of transient CPU, with other runs sharing the machine | a clean clone of 79da0aa with an empty HOME | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 

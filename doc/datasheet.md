@@ -195,14 +195,15 @@ this release still takes the reference from its pin. You trim it once at 27 C, t
 The core is a pnp_05v5 pair of 1 and 8 units in a 3 by 3 common centroid, 1 uA a branch at tt, 27 C.
 The ratio of the CTAT resistors to the PTAT one (about 12.1) is chosen for the smallest residual of the
 reading, not the flattest Vref, so Vref rises by about 200 ppm/K (box method) and the trim of the
-reading removes that slope. Figures from ngspice at the three corners (schematic; the residual bench
-with the drawn sensor core extracted):
+reading removes that slope. Figures from the CI run on a clean clone of commit 5b76d85 (schematic; the
+residual bench with the drawn sensor core extracted); the drift, and the supply current at slow and
+fast, come from `signoff sim` runs of the trim and current benches at each corner on the same cell:
 
 | Parameter | Conditions | tt | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|---|
 | Vref after the trim search (code) | 27 C, both speeds | 0.8992 (15) | 0.9005 (15) | 0.9003 (16) | 0.900 +/- 0.2 % | V |
 | Drift, box method | -40 to 125 C, searched code | 199.8 | 201.3 | 197.3 | none | ppm/K |
-| Residual of 8 dVbe / Vref after the two-point trim | worst of the searched and both end codes, fast / low-power | 0.158 / 0.160 | 0.183 / 0.182 | 0.192 / 0.211 | 0.5 (goal 0.25) | C |
+| Residual of 8 dVbe / Vref after the two-point trim | worst of the searched and both end codes, fast / low-power | 0.158 / 0.159 | 0.182 / 0.185 | 0.199 / 0.192 | 0.5 (goal 0.25) | C |
 | The same over 20 mismatch seeds, each trimmed at its own code (3 to 26) | tt, fast speed, searched code | 0.136 to 0.330 | | | 0.5 | C |
 | Vref over 1.62 to 1.98 V | 27 C, fast speed | 0.129 | 0.105 | 0.177 | 0.3 | mV |
 | Phase margin, bandgap loop | both speeds | 61.5 | 57.8 | 65.7 | 55 | deg |
@@ -215,9 +216,7 @@ with the drawn sensor core extracted):
 
 ![on-chip reference: Vref and the reading's residual at three codes](reference_tt.png)
 
-The low-power residual at tt was taken on the cell before its last changes (half a unit more in the
-output resistor, the buffer's off switch and longer input inverters), which move Vref's scale and the
-buffer only. Over the 20 seeds the searched code spreads by 5.3 codes (1.4 %) for one sigma, so a part
+Over the 20 seeds the searched code spreads by 5.3 codes (1.4 %) for one sigma, so a part
 at 3 sigma low would reach code 0.
 
 Nearly all of the noise is the pnp units' flicker noise. Through the reading it is some 27 mK rms at
