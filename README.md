@@ -93,6 +93,13 @@ its 30 rows were met, and the one that failed, chain_timepoints, is on the pendi
 faults were caught. CI took 2435 s of wall time with ten whole-chain runs, under the 45 minutes aimed at
 and past the specification's 30-minute aim (below, "CI's time").
 
+The last CI run, on a clean clone of commit 5b76d85, has the same circuits in every bench of those rows,
+and repeated each of their figures to the last digit (the datasheet's generated sections come from it).
+It adds the drawn OTA, signed off alone (signoff/ota.toml: DRC, LVS, extraction and its planted layout
+fault passed; SIGNOFF OPEN on ota_gain at slow, on the pending list), and the on-chip reference's rows
+and planted fault: signoff/sonde.toml met 40 of its 42 rows (chain_timepoints and ref_noise missed, both
+pending) and caught its 4 planted faults; signoff/sensor_core.toml printed SIGNOFF PASS. It took 2979 s.
+
 ### The whole chain
 
 Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
@@ -294,6 +301,13 @@ chain 793 to 1629 s (10 runs, 10461 s in all), startup 284 to 479 s (6, 2227), s
 6 and logic 4. Eight chains start together; the two fast-corner chains start when the first two of those
 finish, some 15 minutes in, and end last, some 29 minutes in, just after the two tt, -40 C chains (1539
 and 1622 s of transient CPU, the longest).
+
+The last CI run, on a clean clone of 5b76d85, took 2979 s: the same ten chain runs, the OTA's sign-off
+(about 1 minute), the reference's benches, and signoff/sonde.toml's spec stage 2571 s and four planted
+faults 303 s. The reference's residual bench (six corner runs and 20 seeds, each 3 to 5 minutes) starts
+once the chains have freed the cores, and makes the stage's tail; a CI run of 3b3bf73 shared
+the machine for its first 11 minutes. So the 45 minutes aimed at are missed by some 5 minutes with the
+reference's benches in, and the specification's 30-minute aim by 20.
 
 Every clocked bench pays the clock generator's edges, and the tt, -40 C chains take a third more
 timepoints than at 27 C. The clock generator variants and the solver settings tried against that, and

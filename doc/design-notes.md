@@ -859,6 +859,9 @@ chain_corners holds tt at 27 C; the model bench runs no chain. The CI run on a c
 and 21 chain runs on bc5854c: under the 45 minutes aimed at, past the specification's 30-minute aim. The
 two tt, -40 C chains (1539 and 1622 s of transient CPU, some 27 minutes of wall time) are the stage's
 critical path; a niced full-conversion run and two niced benches of other work shared the machine.
+With the on-chip reference's rows in, the CI run on a clean clone of 5b76d85 took 2979 s (spec stage
+2571 s, four planted faults 303 s): the reference's residual bench, six corner runs and 20 seeds of 3 to
+5 minutes each, runs after the chains and is the new tail, over the 45 minutes by some 5 minutes.
 
 ## Decimator over its current budget at the first routing
 

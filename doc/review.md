@@ -17,7 +17,7 @@ has been run so far, and says so where nothing has.
 | R7 ratio budget worked at 27 C | ratio row at slow, -40 and 125 C, both speeds, 40 seeds; ratio bench prints drop_mv | CI run on 28f0895: met, worst bound 9.838 (slow, -40 C, fast speed). I2 R2 averages 214.6 mV at slow, -40 C (signoff sim ratio, drawn core). The loop offset sigma is still about 1 mV against 0.6 mV. |
 | R8 preamp the slowest settler | preamp OTA biased at 90 uA; settle bench prints preamp_err_pct | Settle bench at slow, 125 C (signoff sim settle, schematic): int1 0.000015 %, preamp 0.017 % at fast speed; int1 0 %, preamp 0.00006 % at low-power. The same bench at slow, -40 C gives 12.3 % (V3). |
 | R9 int1 offset missing from the budget | mismatch run of the chain's density offset over seeds (make offset-mismatch) | `make offset-mismatch JOBS=4` on commit c2ea2a7 (signoff sim chain at tt, 27 C, fast speed, seeds 1 to 10, drawn core extracted, every other block schematic; the circuits of the CI run on 79da0aa): density offset -0.4185, +0.3308, -0.3053, -0.1200, -0.2894, +0.0197, -0.0515, +0.1831, +0.0482 and -0.1666 %FS; mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K. None exceeds the 0.5 %FS of the chain rows, which are judged on nominal devices. The spread is untrimmed offset, which the two-point trim removes. At seeds 1, 5, 6, 8 and 10 the chain bench stopped in the model's comparator run after the chain's figures (doc/design-notes.md, open). |
-| R10 CI time | .ci/run prints its wall time | CI run on a clean clone of 79da0aa: 2435 s on eight cores, past the specification's 30-minute aim, under the 45 minutes aimed at since W6 (X1). |
+| R10 CI time | .ci/run prints its wall time | CI run on a clean clone of 79da0aa: 2435 s on eight cores, past the specification's 30-minute aim, under the 45 minutes aimed at since W6 (X1). The CI run on a clean clone of 5b76d85, with the on-chip reference's benches, 2979 s. |
 | S1 decimator needs spd and rstb | sonde's spd and rstb pins, loaded in the chain bench | The chain runs with both pins loaded. The logic bench drives spd and rst_n as those pins change, and 0 of 54 codes fail (CI run on bc5854c, RTL). rstb rose 0.66 to 1.47 ns after clk's rising edge in the CI run's chain decks, above the 0.5 ns that the flow's hold checks assume. |
 | S2 integrators' margin in the holding phase | stability bench in both phases | pm_int1 73.9 to 80.5 deg and pm_int2 69.4 to 73.6 deg, the worse phase, at every corner and speed (holding phase the worse at tt); slow figures stand on operating points that miss R4's 10 mV. |
 | S3 ratio and residual at one speed | locked ratio and residual rows at both speeds | CI run on 28f0895 (drawn core extracted): ratio met at both speeds (worst bound 9.838); residual met at every corner and both speeds (0.310 to 0.459 C). |
