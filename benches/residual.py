@@ -19,6 +19,59 @@ from sonde.trim import residual  # noqa: E402
 # both ends, both trim points and the middle, where a trimmed reading's bow is largest
 TEMPERATURES = [-40, -20, 0, 25, 50, 75, 100, 125]
 
+# The loop OTA's CMFB node touches only capacitors and gates while the clocks are held. Clocked, its two
+# 50 fF sampling capacitors act as 1 / (2 Cs f) toward vbn + output CM - vcmref, so the anchor is that
+# resistance, and the control section bisects its source onto that target at each temperature.
+ANCHOR = """* the loop OTA's CMFB node, anchored to its clocked charge balance (benches/residual.py)
+.param ranchor = {(1u + 3u * (1 - speed)) / 100f}
+vanchor anchor 0 0.6
+ranchor anchor xsensor.xloop.xota.cmc {ranchor}
+"""
+
+# Bisect the anchor to 1 uV (the CMFB's charge balance error rises with it), then hold it at the middle of
+# the last bracket and leave that operating point for the caller to read.
+BISECT = """set low = 0
+set high = 2
+repeat 21
+  let anchor = ($low + $high) / 2
+  alter vanchor dc = anchor
+  op
+  let error = anchor - v(xsensor.xloop.xota.vbn) - (v(xsensor.g1) + v(xsensor.g2)) / 2 + v(xsensor.gref)
+  if error gt 0
+    set high = "$&anchor"
+  else
+    set low = "$&anchor"
+  end
+  destroy all
+end
+let anchor = ($low + $high) / 2
+alter vanchor dc = anchor
+op
+"""
+
+
+def sensor_cells():
+    """The sensor's own netlists, which the benches include beside signoff's netlist."""
+    text = ""
+    for cell in ("sensor_loop", "sensor"):
+        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+            text += handle.read()
+    return text
+
+
+def run_deck(folder, name, text):
+    """Write the deck, run ngspice on it in the folder, keep its log, and stop on a failed run."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        sys.exit(f"ngspice failed ({run.returncode}); see {name}.log")
+    return run.stdout
+
+
 DECK = """sonde-delta core residual over temperature, clocks held in phase 2
 .include {header}
 .include {netlist}
@@ -47,39 +100,13 @@ rib0 vdd ib0 100k
 rib1 vdd ib1 100k
 rib2 vdd ib2 100k
 
-* The loop OTA's CMFB node touches only capacitors and gates while the clocks are held. Clocked, its two
-* 50 fF sampling capacitors act as 1 / (2 Cs f) toward vbn + output CM - vcmref, so the anchor is that
-* resistance, and the control section bisects its source onto that target at each temperature.
-.param ranchor = {{(1u + 3u * (1 - speed)) / 100f}}
-vanchor anchor 0 0.6
-ranchor anchor xsensor.xloop.xota.cmc {{ranchor}}
-
+{anchor}
 .control
 set num_threads=1
 foreach t {temperatures}
   option temp=$t
 
-  * bisect the anchor to 1 uV: the CMFB's charge balance error rises with it
-  set low = 0
-  set high = 2
-  repeat 21
-    let anchor = ($low + $high) / 2
-    alter vanchor dc = anchor
-    op
-    let error = anchor - v(xsensor.xloop.xota.vbn) - (v(xsensor.g1) + v(xsensor.g2)) / 2 + v(xsensor.gref)
-    if error gt 0
-      set high = "$&anchor"
-    else
-      set low = "$&anchor"
-    end
-    destroy all
-  end
-
-  * take dVbe at the middle of the last bracket
-  let anchor = ($low + $high) / 2
-  alter vanchor dc = anchor
-  op
-  let dvbe = v(e2) - v(e1)
+{bisect}  let dvbe = v(e2) - v(e1)
   let vr = v(vref)
   echo "point $t $&dvbe $&vr"
   destroy all
@@ -91,29 +118,19 @@ end
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    sensor = ""
-    for cell in ("sensor_loop", "sensor"):
-        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
-            sensor += handle.read()
-    deck = os.path.join(folder, "residual.sp")
-    with open(deck, "w") as handle:
-        handle.write(
-            DECK.format(
-                header=os.environ["SIGNOFF_HEADER"],
-                netlist=os.environ["SIGNOFF_NETLIST"],
-                sensor=sensor,
-                temperatures=" ".join(str(t) for t in TEMPERATURES),
-            )
-        )
+    text = DECK.format(
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        sensor=sensor_cells(),
+        anchor=ANCHOR,
+        bisect=BISECT,
+        temperatures=" ".join(str(t) for t in TEMPERATURES),
+    )
     print(f"residual: {len(TEMPERATURES)} temperatures at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
-    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "residual.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"ngspice failed ({run.returncode}); see residual.log")
+    stdout = run_deck(folder, "residual", text)
 
     points = {}
-    for match in re.finditer(r"^point (\S+) (\S+) (\S+)$", run.stdout, re.MULTILINE):
+    for match in re.finditer(r"^point (\S+) (\S+) (\S+)$", stdout, re.MULTILINE):
         points[float(match.group(1))] = (float(match.group(2)), float(match.group(3)))
     missing = [t for t in TEMPERATURES if t not in points]
     if missing:

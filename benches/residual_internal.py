@@ -8,7 +8,6 @@ it, and the reading is trimmed at 0 and 100 C.
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -18,7 +17,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from sonde.trim import residual  # noqa: E402
 
-TEMPERATURES = [-40, -20, 0, 25, 50, 75, 100, 125]
+# the residual bench's temperatures, anchor, bisection and deck runner: the same held operating points
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from residual import ANCHOR, BISECT, TEMPERATURES, run_deck, sensor_cells  # noqa: E402
 TARGET_V = 0.9
 CODES = 32
 END_CODES = (0, CODES - 1)
@@ -66,11 +67,7 @@ rib2 vdd ib2 100k
 * the DACs' mean current from vref, as budgeted for each speed
 idac vref vss {{speed * 0.34u + (1 - speed) * 0.08u}}
 
-* The loop OTA's CMFB node is anchored as in benches/residual.py.
-.param ranchor = {{(1u + 3u * (1 - speed)) / 100f}}
-vanchor anchor 0 0.6
-ranchor anchor xsensor.xloop.xota.cmc {{ranchor}}
-
+{anchor}
 .csparam pinhigh = {{vdd}}
 
 .control
@@ -113,27 +110,7 @@ foreach c $&best {end_codes}
   end
   foreach t {temperatures}
     option temp=$t
-
-    * bisect the anchor to 1 uV, as benches/residual.py
-    set low = 0
-    set high = 2
-    repeat 21
-      let anchor = ($low + $high) / 2
-      alter vanchor dc = anchor
-      op
-      let error = anchor - v(xsensor.xloop.xota.vbn) - (v(xsensor.g1) + v(xsensor.g2)) / 2 + v(xsensor.gref)
-      if error gt 0
-        set high = "$&anchor"
-      else
-        set low = "$&anchor"
-      end
-      destroy all
-    end
-
-    let anchor = ($low + $high) / 2
-    alter vanchor dc = anchor
-    op
-    let dvbe = v(e2) - v(e1)
+{bisect}    let dvbe = v(e2) - v(e1)
     let vr = v(vref)
     echo "point $c $t $&dvbe $&vr"
     destroy all
@@ -181,33 +158,23 @@ def reading_residual(points, code, temperatures=TEMPERATURES):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    sensor = ""
-    for cell in ("sensor_loop", "sensor"):
-        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
-            sensor += handle.read()
-    deck = os.path.join(folder, "residual_internal.sp")
-    with open(deck, "w") as handle:
-        handle.write(
-            DECK.format(
-                header=os.environ["SIGNOFF_HEADER"],
-                netlist=os.environ["SIGNOFF_NETLIST"],
-                sensor=sensor,
-                codes=CODES,
-                target=TARGET_V,
-                end_codes=" ".join(str(c) for c in END_CODES),
-                temperatures=" ".join(str(t) for t in TEMPERATURES),
-            )
-        )
+    text = DECK.format(
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        sensor=sensor_cells(),
+        anchor=ANCHOR,
+        bisect=BISECT,
+        codes=CODES,
+        target=TARGET_V,
+        end_codes=" ".join(str(c) for c in END_CODES),
+        temperatures=" ".join(str(t) for t in TEMPERATURES),
+    )
     print(f"residual_internal: trim search, then {len(TEMPERATURES)} temperatures at three codes, "
           f"{os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
-    run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "residual_internal.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"ngspice failed ({run.returncode}); see residual_internal.log")
+    stdout = run_deck(folder, "residual_internal", text)
 
     try:
-        search, chosen, points = parse(run.stdout)
+        search, chosen, points = parse(stdout)
         code = nearest_code(search)
         if code != chosen:
             raise ValueError(f"the deck chose code {chosen}, the nearest is {code}")
