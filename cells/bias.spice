@@ -46,17 +46,28 @@ XMNe ibc gc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.5
 XMs4 vdd kick gc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once kick falls
 
 * OTA currents: a quarter always on, three quarters switched by spd
-XM0a ib0 na vss vss sky130_fd_pr__nfet_01v8 w=1.035 l=4 nf=1 ad=0.3 as=0.3 pd=2.62 ps=2.62 $ 2.25 uA
-XM0b s0 na vss vss sky130_fd_pr__nfet_01v8 w=3.11 l=4 nf=1 ad=0.89 as=0.89 pd=6.72 ps=6.72 $ 6.75 uA
+* Each output is four equal units, so that full is four times low-power. Units of unequal width drew
+* 3.4 to 3.8 quarters, not 3, since the kit's nfet_01v8 gives a narrow device less current a micron.
+* Each unit's W and L hold the full current of the earlier unequal pair within 1 % at tt, slow and fast.
+XM0a ib0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2.35 uA at tt, 27 C
+XM0b s0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM0c s0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM0d s0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XS0 ib0 spd s0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1a ib1 na vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=4 nf=1 ad=0.2 as=0.2 pd=1.94 ps=1.94 $ 1.5 uA
-XM1b s1 na vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=4 nf=1 ad=0.59 as=0.59 pd=4.68 ps=4.68 $ 4.5 uA
+XM1a ib1 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ 1.57 uA
+XM1b s1 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88
+XM1c s1 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88
+XM1d s1 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88
 XS1 ib1 spd s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2a ib2 na vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=4 nf=1 ad=0.2 as=0.2 pd=1.94 ps=1.94 $ as ib1
-XM2b s2 na vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=4 nf=1 ad=0.59 as=0.59 pd=4.68 ps=4.68
+XM2a ib2 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ as ib1
+XM2b s2 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88
+XM2c s2 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88
+XM2d s2 na vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=6.32 nf=1 ad=0.333 as=0.333 pd=2.88 ps=2.88
 XS2 ib2 spd s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3a ib3 na vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=4 nf=1 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 1 uA
-XM3b s3 na vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=4 nf=1 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 3 uA
+XM3a ib3 na vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=6.31 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1.05 uA
+XM3b s3 na vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=6.31 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XM3c s3 na vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=6.31 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XM3d s3 na vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=6.31 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XS3 ib3 spd s3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm = 8/9 vref: one unit over eight, 5 uA from vref

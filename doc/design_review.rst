@@ -10,7 +10,8 @@ went into the design (or that it still needs), and the test or run that covers i
 been built and what it has shown is kept in doc/review.md. The corners landing was reviewed once more
 (W1 to W6, and P1 to P3 on its repairs), the landing with the model and the decimator once more
 (X1 to X5), and the plan's parts beyond the specification (the chain runs in CI, the drawn OTA and the
-on-chip reference) once more (Q1 to Q6).
+on-chip reference) once more (Q1 to Q6). Y1 was found in the bias after that, and its runs are in
+doc/design-notes.md.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +310,11 @@ on-chip reference) once more (Q1 to Q6).
      - Ten external-mode runs and one internal-mode run at tt, 27 C, fast speed in CI; the internal mode's
        other points as a make target. Not built yet (signoff/pending, chain_internal).
      - .ci/run's printed wall time and the README's stage times.
+   * - Y1
+     - Full OTA bias was 4.0 to 4.8 times low-power, not 4: unequal-width mirror devices.
+     - minor
+     - Four equal units an output, one always on.
+     - bias_speed_ratio at every corner (benches/bias_speed.sp).
 
 Lesser findings, mended in the plan without a test of their own: which copy of a phase is early (ph1a and
 ph2a fall first, and non-overlap counts from the later copy); the preamplifier's offset-storing phase has a

@@ -1189,3 +1189,36 @@ Figures of that run on the extracted OTA, worst over the six points (stability b
 pm_preamp 74.7, pm_int1 65.9, pm_int2 61.9 deg, all at fast, fast speed; cm_mismatch_int1 7.16 mV at
 fast, low-power. The settle bench at slow, 125 C read the preamp's gain error as -0.151 % (low-power)
 and -0.153 % (fast speed); the same bench on the schematic of that circuit -0.157 and -0.160 %.
+
+## Low-power OTA bias 1/4.4 of full, not a quarter
+
+Each OTA current of cells/bias.spice (ib0 to ib3) was an always-on nfet_01v8 and a switched one three
+times as wide, both at L = 4 um (XM0a 1.035 um and XM0b 3.11 um, for instance). The kit's nfet_01v8 gives
+a narrow device less current a micron, the more so at ss and cold, so the switched device carried 3.4 to
+3.8 times the always-on one. Full over low-power current was 4.27 to 4.42 at tt, 4.65 to 4.81 at slow and
+4.01 to 4.09 at fast, each output into its OTA's diode (bias_speed bench, `signoff sim` at each corner,
+schematic). No bench had measured the outputs at both levels of spd, and every row that uses the
+low-power bias held with it. The bias_speed bench and its row bias_speed_ratio (each ratio within 5 %
+of 4) came with the fix; on the old circuit they read 10.6 % at tt and 20.4 % at slow, and 2.2 % at fast.
+
+First try, not kept: the switched part as three instances of the always-on device, which keeps the
+low-power currents. The ratios came to 3.980 to 3.987, but full fell by 10 % at tt (ib0 9.41 to 8.48 uA),
+17 % at slow (5.90 to 4.89 uA) and 2 % at fast. At slow, fast speed the model bench read the preamp's OTA
+at 66.59 dB (67.18 before) and int1's at 65.44 dB (65.91), so the preamp's gain error went from -0.286 to
+-0.349 %, a listed miss (budget_preamp_gain_error) a fifth worse, and the drawn OTA's ota_gain there fell
+from 66.96 to 66.39 dB (`signoff sim` of the model bench and of signoff/ota.toml's ota_gain at slow, fast
+speed). The stability and settle benches at slow and fast, fast speed met their rows.
+
+Fix: each output is four equal units, one always on and three switched, whose W and L are chosen so
+that the four give the earlier full current at tt, slow and fast: ib0 1.5/5.73 um, ib1 and ib2
+1.15/6.32 um, ib3 0.8/6.31 um. At L near 6 um the units track Mn1 over the corners as the earlier wide
+device did. The full currents moved by at most 0.2 %, and the ratios are 3.987 to 3.993 (0.24, 0.32 and
+0.23 % from 4 at tt, slow and fast). The low-power currents rose by 10.6 % at tt, 20.8 % at slow and
+2.2 % at fast (ib0 2.13 to 2.35, 1.23 to 1.48 and 4.09 to 4.18 uA), so the low-power rows were run again.
+Single runs of `signoff sim` on this circuit, low-power, schematic with the drawn core extracted: every
+phase-margin and common-mode row met at all three corners (pm_int2 66.5 deg worst, at fast;
+cm_mismatch_int1 7.09 mV at fast); settling at slow, 125 C 6.3e-5 %; startup 55.4 us at slow and 43 us at
+tt; the drawn OTA's ota_gain 71.12 dB at slow (70.80 before, still missed), 72.88 at tt and 73.91 at fast;
+the chain at slow 0.094 %FS with 195.6 timepoints a period, at fast 0.125 %FS with 200.3, at tt, 27 C
+0.126 %FS with 204.9 (204.2 before) and 151.4 uA of supply (145.7 before); noise a sample at tt 98.4 uV
+(97.6 before).
