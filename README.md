@@ -82,29 +82,26 @@ itself (signoff/pending, ota_extracted_in_benches), and the OTA's DC gain is und
 
 ## Results
 
-All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit 79da0aa, empty HOME,
+All figures below come from one run of CI (`bash .ci/run` on a clean clone of commit d81d9ba, empty HOME,
 CI=true, eight cores), unless a row names another run: `signoff run` whole on signoff/sensor_core.toml,
-then on signoff/sonde.toml. Every analog block is on transistors with junction areas; the sensor core is
-its drawn layout, extracted with capacitance only, and every other block is schematic with estimated wire
-loads. Options: Gear integration, klu, ngspice's default tolerances, one thread a run.
+signoff/ota.toml and signoff/sonde.toml. Every analog block is on transistors with junction areas; the
+sensor core is its drawn layout, extracted with capacitance only, and every other block is schematic with
+estimated wire loads. Options: Gear integration, klu, ngspice's default tolerances, one thread a run.
 signoff/sensor_core.toml printed SIGNOFF PASS (DRC, LVS, extraction, core_ratio at every corner and both
-speeds, core_i2 at tt, its planted layout fault caught). signoff/sonde.toml printed SIGNOFF OPEN: 29 of
-its 30 rows were met, and the one that failed, chain_timepoints, is on the pending list; its three planted
-faults were caught. CI took 2435 s of wall time with ten whole-chain runs, under the 45 minutes aimed at
-and past the specification's 30-minute aim (below, "CI's time").
-
-The last CI run, on a clean clone of commit 5b76d85, has the same circuits in every bench of those rows,
-and repeated each of their figures to the last digit (the datasheet's generated sections come from it).
-It adds the drawn OTA, signed off alone (signoff/ota.toml: DRC, LVS, extraction and its planted layout
-fault passed; SIGNOFF OPEN on ota_gain at slow, on the pending list), and the on-chip reference's rows
-and planted fault: signoff/sonde.toml met 40 of its 42 rows (chain_timepoints and ref_noise missed, both
-pending) and caught its 4 planted faults; signoff/sensor_core.toml printed SIGNOFF PASS. It took 2979 s.
+speeds, core_i2 at tt, its planted layout fault caught). signoff/ota.toml printed SIGNOFF OPEN: DRC, LVS,
+extraction and its planted layout fault passed, and ota_gain at slow is on the pending list.
+signoff/sonde.toml printed SIGNOFF OPEN: 41 of its 43 rows were met, the two that failed
+(chain_timepoints and ref_noise) are on the pending list, and its four planted faults were caught. CI took
+3899 s of wall time with ten whole-chain runs, past the 45 minutes aimed at and the specification's
+30-minute aim (below, "CI's time"). The datasheet's generated sections come from this run.
 
 ### The whole chain
 
 Density error is |density - 8 dVbe/Vref| in % of full scale over the window of 32 settling and 256
-weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us. Every run had one rstb release
-and no comparator decision against the sign of an int2 output over 5 mV. Supply is the analog block's
+weighted cycles; its limit is 0.5 %FS. The reset is released at 40 us. Every run had one rstb release.
+Nine had no comparator decision against the sign of an int2 output over 5 mV; at slow, fast speed one bit
+in 242 went against an int2 output of +71 mV (doc/design-notes.md, "A bs bit lost at slow, fast speed").
+Supply is the analog block's
 current over the window plus the routed decimator's (6.44 uA fast, 1.64 uA low-power, from the flow
 bench's power report at typical, flow/decimator_current.csv). Each point is simulated once: the chain
 bench (benches/chain.py) runs benches/chain.sp, then the model's block runs at the same corner, and prints
@@ -113,35 +110,34 @@ moves over the 100 ns before the preamplifier samples it.
 
 | Corner | Speed | Density error (%FS) | Density / expected | dVbe (mV) | Supply (uA, analog + digital) | Emitters (uV) | Agreement (%FS) | Timepoints a period | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 285.0 + 6.44 | 1.23 | 0.018 | 251.2 | 1622 |
-| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.9 + 6.44 | 1.73 | 0.030 | 187.3 | 947 |
-| tt, 1.8 V, 125 C | fast | 0.123 | 0.7120 / 0.7132 | 80.21 | 427.3 + 6.44 | 5.43 | 0.024 | 187.4 | 942 |
-| tt, 1.8 V, -40 C | low-power | 0.099 | 0.4153 / 0.4163 | 46.82 | 129.0 + 1.64 | 0.02 | 0.024 | 260.3 | 1539 |
-| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 144.0 + 1.64 | 0.03 | 0.055 | 204.2 | 951 |
-| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 165.9 + 1.64 | 0.08 | 0.042 | 197.7 | 862 |
-| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 230.9 + 6.44 | 9.22 | 0.006 | 184.6 | 999 |
-| slow (ss, 1.62 V, -40 C) | low-power | 0.088 | 0.4155 / 0.4164 | 46.83 | 105.6 + 1.64 | 0.05 | 0.012 | 195.4 | 929 |
-| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 591.1 + 6.44 | 3.21 | 0.036 | 189.0 | 814 |
-| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 232.4 + 1.64 | 0.01 | 0.030 | 200.5 | 790 |
+| tt, 1.8 V, -40 C | fast | 0.105 | 0.4153 / 0.4163 | 46.82 | 288.1 + 6.44 | 1.17 | 0.024 | 250.3 | 2166 |
+| tt, 1.8 V, 27 C | fast | 0.114 | 0.5354 / 0.5366 | 60.35 | 344.4 + 6.44 | 1.81 | 0.030 | 187.4 | 1102 |
+| tt, 1.8 V, 125 C | fast | 0.129 | 0.7119 / 0.7132 | 80.21 | 422.6 + 6.44 | 5.50 | 0.030 | 186.7 | 1016 |
+| tt, 1.8 V, -40 C | low-power | 0.087 | 0.4155 / 0.4163 | 46.82 | 135.5 + 1.64 | 0.02 | 0.018 | 260.8 | 2004 |
+| tt, 1.8 V, 27 C | low-power | 0.126 | 0.5353 / 0.5366 | 60.35 | 149.8 + 1.64 | 0.02 | 0.048 | 204.9 | 1009 |
+| tt, 1.8 V, 125 C | low-power | 0.142 | 0.7118 / 0.7132 | 80.21 | 170.0 + 1.64 | 0.07 | 0.055 | 198.2 | 980 |
+| slow (ss, 1.62 V, -40 C) | fast | 0.110 | 0.4153 / 0.4164 | 46.83 | 231.5 + 6.44 | 9.31 | 0.006 | 185.0 | 1136 |
+| slow (ss, 1.62 V, -40 C) | low-power | 0.094 | 0.4155 / 0.4164 | 46.83 | 112.4 + 1.64 | 0.03 | 0.024 | 195.6 | 1066 |
+| fast (ff, 1.98 V, 125 C) | fast | 0.124 | 0.7123 / 0.7135 | 80.25 | 590.3 + 6.44 | 3.17 | 0.036 | 188.7 | 1324 |
+| fast (ff, 1.98 V, 125 C) | low-power | 0.125 | 0.7123 / 0.7135 | 80.25 | 234.2 + 1.64 | 0.01 | 0.030 | 200.3 | 1249 |
 
-- function_tt is met at its four points (0.099 to 0.142 %FS), chain_corners at its six (0.088 to
-  0.126 %FS). The density figures are those of the CI runs of f1c9461 and bc5854c to the last digit: no
-  circuit changed since.
-- model_agreement (0.3 %FS) is met at all six chain_corners points (0.006 to 0.055 %FS), read from the
+- function_tt is met at its four points (0.087 to 0.142 %FS), chain_corners at its six (0.094 to
+  0.126 %FS).
+- model_agreement (0.3 %FS) is met at all six chain_corners points (0.006 to 0.048 %FS), read from the
   chain bench.
-- supply_fast (351.4 uA) and supply_lp (145.7 uA) are met at tt, 1.8 V, 27 C.
-- chain_timepoints is missed at tt, low-power (204.2) and fast, low-power (200.5); met at slow (184.6 and
-  195.4) and at fast speed everywhere (signoff/pending).
-- The emitters' budget (1 uV) is missed at fast speed: 9.22 uV at slow, 5.43 uV at tt, 125 C. The density
+- supply_fast (350.8 uA) and supply_lp (151.4 uA) are met at tt, 1.8 V, 27 C.
+- chain_timepoints is missed at tt, low-power (204.9) and fast, low-power (200.3); met at slow (185.0 and
+  195.6) and at fast speed everywhere (signoff/pending).
+- The emitters' budget (1 uV) is missed at fast speed: 9.31 uV at slow, 5.50 uV at tt, 125 C. The density
   rows do not see it, because the expected value takes the same samples; after the two-point trim it moves
-  the reading by at most 5.3 mK at tt and 26 mK with slow's figure (doc/design-notes.md, "Emitters still
-  moving at the end of ph2 at fast speed"; signoff/pending).
+  the reading by at most 5.3 mK at tt and 26 mK with slow's figure of an earlier run, 9.2 uV
+  (doc/design-notes.md, "Emitters still moving at the end of ph2 at fast speed"; signoff/pending).
 
 The reading: the chain's temperature read with the nominal constants (T = 566.975 mu - 273.15) is 2.3 to
 5.7 K above the die before trim (dVbe itself reads 60.35 mV at 27 C against (kT/q) ln 10 = 59.56 mV,
-the diodes' own remainder, most of it a scale error that the trim removes); trimmed on tt's -40 and 125 C runs, tt at 27 C reads 0.178 K (fast) and
-0.224 K (low-power) low. Over ten mismatch seeds at tt, 27 C, fast speed (`make offset-mismatch JOBS=4` on
-commit c2ea2a7, whose circuits are those of this run) the reading spread over 28.74 to 32.73 C, standard
+the diodes' own remainder, most of it a scale error that the trim removes); trimmed on tt's -40 and 125 C runs, tt at 27 C reads 0.164 K (fast) and
+0.264 K (low-power) low. Over ten mismatch seeds at tt, 27 C, fast speed (`make offset-mismatch JOBS=4` on
+commit c2ea2a7, whose circuits are those of this run but for the bias's OTA current units) the reading spread over 28.74 to 32.73 C, standard
 deviation 1.30 K, which the two-point trim takes out. The datasheet's section "Accuracy of the reading"
 gives each point.
 
@@ -156,9 +152,9 @@ netlist).
 
 | Row (bench) | Figure | Limit | Wall time (s) |
 |---|---|---|---|
-| logic_bench (logic) | 0 failed of 54 codes over 12 cases, both speeds, restarts | 0 | 3 |
+| logic_bench (logic) | 0 failed of 54 codes over 12 cases, both speeds, restarts | 0 | 4 |
 | logic_reset (logic) | 0 unknown outputs after reset | 0 | (same run) |
-| flow_violations (flow) | 0 | 0 | 330 |
+| flow_violations (flow) | 0 | 0 | 365 |
 | setup_slow, hold_slow (flow, ss, 1.60 V, 100 C, 5 % derate) | 362.3 and 0.661 ns | 0 | (same run) |
 | setup_fast, hold_fast (flow, ff, 1.95 V, -40 C, 5 % derate) | 381.4 and 0.193 ns | 0 | (same run) |
 
@@ -186,10 +182,10 @@ transient and compares the model with that run:
 
 | Block run | What it gives | CPU in the CI run's model bench, six points (s) |
 |---|---|---|
-| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.12 to 0.22 |
-| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 1.4 to 4.6 |
-| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 2.0 to 4.7 |
-| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 20 to 25 |
+| capacitors (AC run of each cap_mim_m3_1 size used in cells/preamp.spice, modulator.spice and ota.spice) | C1, C2, Cs1, Cr1, Ci1, Cs2, Cu2, Cw2, Ci2 and the OTA's Co at that corner | 0.2 |
+| sensor (held operating point, an ammeter in each leg, each emitter loaded by C1, then .noise) | dVbe, I2 / I1, the emitters' noise spectrum | 2.4 to 5.0 |
+| OTA (the preamp's, int1's and int2's OTAs at held operating points, AC and .noise) | DC gain, unity-gain frequency, input capacitance, input noise | 3.0 to 4.8 |
+| comparator (200 cycles at 1 MHz on a ramp of -3 to 3 mV and back at 0.8 V) | offset and the width of its band of uncertain decisions | 27.8 to 29.8 |
 
 Resolution is the rms temperature of 32 conversions through the bit-true sinc3 (model/sonde/sinc3.py),
 pooled over seeds 1 to 4, in kelvin of the model's own slope. Agreement is |model density - the chain's
@@ -199,32 +195,31 @@ From the CI run (schematic with the drawn core extracted; resolution is an estim
 
 | Point | resolution_mk (white, flicker) | Conversion | agreement_pct | Chain / model density |
 |---|---|---|---|---|
-| tt, 27 C, fast | 17.20 (11.13, 13.11) | 1.024 ms | 0.030 | 0.535429 / 0.535732 |
-| tt, 27 C, low-power | 14.78 (6.96, 13.04) | 8.192 ms | 0.055 | 0.535308 / 0.535853 |
+| tt, 27 C, fast | 17.19 (11.13, 13.11) | 1.024 ms | 0.030 | 0.535429 / 0.535732 |
+| tt, 27 C, low-power | 14.81 (7.01, 13.04) | 8.192 ms | 0.048 | 0.535308 / 0.535792 |
 | slow, fast | 15.25 (8.92, 12.37) | 1.024 ms | 0.006 | 0.415274 / 0.415213 |
-| slow, low-power | 13.56 (5.65, 12.33) | 8.192 ms | 0.012 | 0.415516 / 0.415637 |
-| fast, fast | 19.78 (14.33, 13.63) | 1.024 ms | 0.036 | 0.712270 / 0.712633 |
-| fast, low-power | 16.18 (8.88, 13.53) | 8.192 ms | 0.030 | 0.712270 / 0.712573 |
+| slow, low-power | 13.59 (5.72, 12.33) | 8.192 ms | 0.024 | 0.415455 / 0.415698 |
+| fast, fast | 19.77 (14.33, 13.63) | 1.024 ms | 0.036 | 0.712270 / 0.712633 |
+| fast, low-power | 16.19 (8.89, 13.53) | 8.192 ms | 0.030 | 0.712270 / 0.712573 |
 
 resolution_fast (100 mK) and resolution_lp (30 mK) are met at every corner, and the stretch row (10 mK)
 is missed, because the sensor's flicker noise alone gives 12 to 14 mK (doc/design-notes.md,
 "Resolution: the sensor's flicker noise is most of it"). model_agreement (0.3 %FS) is met at every
-corner and both speeds (0.006 to 0.055 %FS); at tt, -40 and 125 C the chain bench reads 0.018 to 0.042 %FS
+corner and both speeds (0.006 to 0.048 %FS); at tt, -40 and 125 C the chain bench reads 0.018 to 0.055 %FS
 (no row).
 
 
 Noise at tt, 27 C, low-power, per sample at dVbe (estimate, CI run): sensor 33 uV, preamp kT/C 46 uV,
-preamp OTA 65 uV, int1 kT/C 32 uV, int1 OTA 33 uV, total 98 uV, against the architecture's budget of
-90 uV (110 uV at tt, fast speed, 125 and 142 uV at fast; met at slow, 79 and 88 uV; signoff/pending). The
-preamp's gain error from its OTA is -0.149 % there (-0.158 % at fast speed), and its settling error
-1.6e-5 %; at slow, fast speed it is -0.286 %, past the 0.25 % budget, with the preamp's OTA at 67.2 dB
+preamp OTA 66 uV, int1 kT/C 32 uV, int1 OTA 34 uV, total 98 uV, against the architecture's budget of
+90 uV (110 uV at tt, fast speed, 125 and 142 uV at fast; met at slow, 80 and 88 uV; signoff/pending). The
+preamp's gain error from its OTA is -0.145 % there (-0.158 % at fast speed), and its settling error
+4.0e-6 %; at slow, fast speed it is -0.286 %, past the 0.25 % budget, with the preamp's OTA at 67.2 dB
 (signoff/pending).
 
 ![noise estimates](doc/model_noise_tt_lp.png)
 
 The plot was made with `build/venv/bin/python benches/model_plot.py DIR doc/model_noise_tt_lp.png "..."`
-from the folder of a run of `signoff sim signoff/sonde.toml model --corner tt --at speed=0 --samples 0`
-on commit d8a36c9 (the same noise terms as the CI run's, to the microvolt).
+from the CI run's model folder at tt, low-power (build/signoff/sonde/spec/model/tt_speed_0).
 
 The planted fault tests/faults/preamp_c1_unit.patch (C1's units drawn at 1.566 um for 15.66 um) is
 caught by the model bench: on a patched clone of commit 80fe883, `signoff sim signoff/sonde.toml model
@@ -243,17 +238,18 @@ the OTAs' flicker (the preamp's is cancelled by CDS) and mismatch, since the ben
 
 | Row (bench) | Worst figure and where (CI run) | Limit | Margin | Wall time a run, runs (s) |
 |---|---|---|---|---|
-| ratio (ratio.sp, 40 seeds a point, drawn core) | 10.101, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.911 to 10.101 | 9.8 to 10.2 | 0.099 | 1 to 6, 160 |
-| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, low-power; 0.147 to 0.161 C | 0.5 C | 0.34 C | 13 to 26, 6 |
-| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.7 | 55 deg | 6.1 deg | 103 to 172, 6 |
+| ratio (ratio.sp, 40 seeds a point, drawn core) | 9.907, the 3 sigma bound at slow, -40 C, fast speed; 8 bounds from 9.907 to 10.092 | 9.8 to 10.2 | 0.107 | 2 to 6, 160 |
+| residual (residual.py, held operating points, drawn core) | 0.161 C at fast, both speeds; 0.147 to 0.161 C | 0.5 C | 0.34 C | 14 to 23, 6 |
+| pm_loop (stability.sp) | 61.1 deg at fast, fast speed; 61.1 to 81.4 | 55 deg | 6.1 deg | 132 to 202, 6 |
 | pm_preamp, pm_int1, pm_int2 (worse phase) | 73.6, 63.6 and 58.1 deg, all at fast, fast speed | 55 deg | 3.1 deg | (same runs) |
 | pm_bias (the core current's loop) | 73.7 deg at slow, low-power | 55 deg | 18.7 deg | (same runs) |
-| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 2.08, 1.81, 7.14 (fast, low-power), 5.69 and 0.0092 mV | 10 mV | 2.9 mV | (same runs) |
-| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 56.65 us at slow, low-power; 18.3 to 56.65 us | 100 us | 43 us | 284 to 479, 6 |
-| rstb_in_reset (startup bench, from 0.8 V of supply) | 17.0 mV at slow, low-power; 0.012 to 17.0 mV | 250 mV | 233 mV | (same runs) |
-| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 85 to 98, 2 |
+| cm_mismatch_loop, _preamp, _int1, _int2, op_mismatch_bias | 2.05, 2.53 (slow, fast speed), 7.09, 5.64 (fast, low-power) and 0.0091 mV | 10 mV | 2.9 mV | (same runs) |
+| bias_speed_ratio (bias_speed.sp: full over low-power current of ib0 to ib3, each into its OTA's diode) | 0.32 % from 4 at slow; 0.23 to 0.32 % | 5 % | 4.7 % | under 1, 3 |
+| startup (10 us and 1 ms ramps, clock 50 us late, speed toggle) | 55.4 us at slow, low-power; 18.25 to 55.4 us | 100 us | 44.6 us | 417 to 777, 6 |
+| rstb_in_reset (startup bench, from 0.8 V of supply) | 18.0 mV at slow, fast speed; 0.012 to 18.0 mV | 250 mV | 232 mV | (same runs) |
+| settling (settle.sp, slow, 125 C) | 6.3e-5 % | 0.05 % | all | 169 to 182, 2 |
 | core_ratio (signoff/sensor_core.toml, extracted, no mismatch) | 10.000 at every corner and both speeds | 9.8 to 10.2 | 0.2 | seconds |
-| core_i2 (the same, tt) | 40.50 uA | 36 to 44 uA | 3.5 uA | seconds |
+| core_i2 (the same, tt) | 40.47 uA (fast speed) and 40.50 uA (low-power) | 36 to 44 uA | 3.5 uA | seconds |
 
 The preamplifier's gain error is inside the architecture's 0.25 % at every point measured with the
 settle bench: -0.16 to -0.22 % (signoff sim settle at tt, 27 C and slow, 125 C, both speeds, slow, -40 C,
@@ -265,14 +261,14 @@ speed (signoff/pending, budget_preamp_gain_error).
 
 cells/reference.spice (a leaf, not yet inside sonde: signoff/pending, sonde_refon_trim_pins) has its own
 benches and rows at the end of signoff/sonde.toml and a planted fault (its PTAT resistor a unit short,
-which fails ref_value). From the CI run on a clean clone of 5b76d85 (schematic; the residual bench with
-the drawn sensor core extracted), every corner and both speeds unless named:
+which fails ref_value). From the CI run (schematic; the residual bench with the drawn sensor core
+extracted), every corner and both speeds unless named:
 
 | Row | Figure | Limit |
 |---|---|---|
 | ref_value (trim search at 27 C) | 0.8992 to 0.9007 V | 0.900 V +/- 0.2 % |
 | residual_internal, and its goal | 0.158 to 0.199 C | 0.5 C (goal 0.25 C) |
-| residual_internal_seeds (20 seeds at tt, fast speed, each trimmed) | 0.136 to 0.330 C | 0.5 C |
+| residual_internal_seeds (20 seeds at tt, fast speed, each trimmed) | 0.149 to 0.360 C | 0.5 C |
 | ref_line (1.62 to 1.98 V, 27 C) | 0.103 to 0.177 mV | 0.3 mV |
 | pm_ref, pm_refbuf | 57.8 deg (slow), 67.8 deg (tt, low-power) | 55 deg |
 | ref_startup | 26.1 to 36.9 us | 100 us |
@@ -281,33 +277,31 @@ the drawn sensor core extracted), every corner and both speeds unless named:
 | ref_noise (low-power, through sinc3 at R = 2048, an estimate from .noise) | 78.8 to 85.2 uV | 30 uV, missed (signoff/pending) |
 
 ref_noise is missed at every corner: 93 % of it is the pnp units' flicker noise on the kit's card
-(doc/design-notes.md). The residual_internal bench takes 3 to 5 minutes a run with the machine shared
+(doc/design-notes.md). The seeds' figures differ from the 0.136 to 0.330 C of the CI run of 5b76d85
+because the bias's added devices take their own mismatch draws, which moves every later device's draw of
+the same seed; each seed's trim code is the same. The residual_internal bench takes 3 to 5 minutes a run
 (the trim search, then eight held temperatures at three codes), so its six corner runs and 20 seeds add
 the most of the reference's time to CI.
 
 ### CI's time
 
-CI took 2435 s on eight cores: signoff/sonde.toml's spec stage 2074 s, its three planted faults 317 s, and
-the venv, pytest, the core's layout and signoff/sensor_core.toml 44 s together. It ran ten whole-chain
-decks in all, one at each point of function_tt and chain_corners (.ci/run counts them in the run's
-folders), against 21 in the CI run of bc5854c (5134 s), where signoff ran tt, 27 C twice at each speed
-and the model bench ran a chain of its own at each of its six points and three more under its planted
-fault. The 45 minutes aimed at are met; the specification's 30-minute aim is missed by some 11 minutes.
-A niced full-conversion run and two niced benches of other work shared the machine during this run.
+CI took 3899 s on eight cores: signoff/sonde.toml's spec stage 3066 s and its four planted faults 752 s;
+the venv, pytest, the layouts and the sensor core's and OTA's sign-offs took the rest. It ran ten
+whole-chain decks in all, one at each point of function_tt and chain_corners (.ci/run counts them in the
+run's folders). No other simulation ran on the machine during it. The 45 minutes aimed at are missed by some 20 minutes and
+the specification's 30-minute aim by 35.
 
-Read from the run folders' file times, the stage's 198 runs took, each from its first file to its last:
-chain 793 to 1629 s (10 runs, 10461 s in all), startup 284 to 479 s (6, 2227), stability 103 to 172 s (6,
-827), ratio 541 s over 160 runs, flow 316, settle 182 over 2, model 25 to 32 s (6, 176), residual 104 over
-6 and logic 4. Eight chains start together; the two fast-corner chains start when the first two of those
-finish, some 15 minutes in, and end last, some 29 minutes in, just after the two tt, -40 C chains (1539
-and 1622 s of transient CPU, the longest).
-
-The last CI run, on a clean clone of 5b76d85, took 2979 s: the same ten chain runs, the OTA's sign-off
-(about 1 minute), the reference's benches, and signoff/sonde.toml's spec stage 2571 s and four planted
-faults 303 s. The reference's residual bench (six corner runs and 20 seeds, each 3 to 5 minutes) starts
-once the chains have freed the cores, and makes the stage's tail; a CI run of 3b3bf73 shared
-the machine for its first 11 minutes. So the 45 minutes aimed at are missed by some 5 minutes with the
-reference's benches in, and the specification's 30-minute aim by 20.
+Read from the run folders' file times, the stage's 258 runs took, each from its first file to its last:
+chain 985 to 2173 s (10 runs, 13110 s in all), startup 417 to 777 s (6, 3623), residual_internal 154 to
+247 s (26, 4549), stability 132 to 202 s (6, 1011), ratio 492 s over 160 runs, flow 365, settle 351 over
+2, model 36 to 42 s (6, 233), residual 110 over 6, and the reference's other benches and bias_speed under
+a minute each. Eight chains start together; the two fast-corner chains start when the first two of those
+finish, some 17 minutes in, and end some 37 and 39 minutes in, after the two tt, -40 C chains (2004 and
+2166 s of transient CPU, the longest). The startup bench and then the reference's residual bench (six
+corner runs and 20 seeds) take the freed cores and make the stage's tail, which ends 51 minutes in. The
+same ten chains took 793 to 1629 s each in the CI run of 79da0aa: at about the same timepoints a period
+(187.3 and 187.4 at tt, 27 C, fast speed) each took 6 to 63 % more transient CPU this time. The planted
+faults' stability runs took 202 to 283 s each against the spec stage's 132 to 202.
 
 Every clocked bench pays the clock generator's edges, and the tt, -40 C chains take a third more
 timepoints than at 27 C. The clock generator variants and the solver settings tried against that, and
@@ -321,9 +315,9 @@ Other figures:
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | Crossings (ff at 1.62 V, 125 C; passives against transistors) | every row met: ratio, settle, stability and startup on the final circuits (signoff sim benches/crossings.toml on e635993), the chain at 0.217 to 0.259 %FS at both 1.62 V, 125 C points with the plated flops (on d4a81a7, before the OTA's speed switch): doc/crossings.md | the runs named in doc/crossings.md | schematic, drawn core extracted |
-| Chain density offset over seeds 1 to 10, tt, 27 C, fast | -0.42 to +0.33 %FS, mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K (nominal devices 30.43 C). At seeds 1, 5, 6, 8 and 10 the chain bench stopped after the chain's figures, in the model's comparator run (doc/design-notes.md, "Chain bench under mismatch") | `make offset-mismatch JOBS=4` on commit c2ea2a7, whose circuits are those of the CI run | schematic, drawn core extracted |
-| A decimated code from the transistors, `make full-conversion` (tt, 27 C, fast speed, the decimator's RTL in the same ngspice run through d_cosim on Icarus) | code 8984069 at the first valid strobe, clock 3072 after the restart as expected, equal to the bit-true sinc3 (model/sonde/sinc3.py) on the run's own bitstream (difference 0); 1651 ones in 3083 clocks, the RTL's monitor and the bitstream agreeing at every one of its 192 lines; density 0.535492 against 8 dVbe / Vref = 0.536567 over sinc3's window (0.107 %FS), the temperature read 30.38 C; 593275 timepoints (189.7 a period), 7081 s of CPU for the ngspice process (ngspice's own trantime figure 9251 s), 2 h 42 min of wall time with CI and other runs sharing the machine | a clean clone of 79da0aa, whose circuits are those of the last CI run | schematic, drawn core extracted; decimator RTL |
-| The main command, `make convert` | exit status 0; progress every 5 % of the run; density 0.535429 against 0.536567 expected, the temperature read 30.34 C (with the mean of the run's vref net; 30.42 C with the datasheet's nominal 0.9 V), agreement 0.030 %FS; doc/chain_tt_fast.png written; 12.5 minutes of wall time and 712 s of transient CPU, with other runs sharing the machine | a clean clone of 79da0aa with an empty HOME | schematic, drawn core extracted |
+| Chain density offset over seeds 1 to 10, tt, 27 C, fast | -0.42 to +0.33 %FS, mean -0.077 %FS, standard deviation 0.232 %FS; the reading 28.74 to 32.73 C, standard deviation 1.30 K (nominal devices 30.43 C). At seeds 1, 5, 6, 8 and 10 the chain bench stopped after the chain's figures, in the model's comparator run (doc/design-notes.md, "Chain bench under mismatch") | `make offset-mismatch JOBS=4` on commit c2ea2a7, whose circuits are those of the CI run but for the bias's OTA current units | schematic, drawn core extracted |
+| A decimated code from the transistors, `make full-conversion` (tt, 27 C, fast speed, the decimator's RTL in the same ngspice run through d_cosim on Icarus) | code 8984069 at the first valid strobe, clock 3072 after the restart as expected, equal to the bit-true sinc3 (model/sonde/sinc3.py) on the run's own bitstream (difference 0); 1651 ones in 3083 clocks, the RTL's monitor and the bitstream agreeing at every one of its 192 lines; density 0.535492 against 8 dVbe / Vref = 0.536567 over sinc3's window (0.107 %FS), the temperature read 30.38 C; 593275 timepoints (189.7 a period), 7081 s of CPU for the ngspice process (ngspice's own trantime figure 9251 s), 2 h 42 min of wall time with CI and other runs sharing the machine | a clean clone of 79da0aa, whose circuits are those of the CI run but for the bias's OTA current units (at tt, 27 C 0.2 % more full current) | schematic, drawn core extracted; decimator RTL |
+| The main command, `make convert` | exit status 0; progress every 5 % of the run; density 0.535429 against 0.536567 expected, the temperature read 30.34 C (with the mean of the run's vref net; 30.42 C with the datasheet's nominal 0.9 V), agreement 0.030 %FS; doc/chain_tt_fast.png written; 23.5 minutes of wall time and 1391 s of transient CPU, with other chain runs sharing the machine | a clean clone of d81d9ba with an empty HOME | schematic, drawn core extracted |
 | Behavioural loop, mu 0.35 to 0.75 | converts within 1e-4, integrators within 0.3 V per side | tests/test_loop.py | model |
 
 ## Commands

@@ -1221,4 +1221,37 @@ cm_mismatch_int1 7.09 mV at fast); settling at slow, 125 C 6.3e-5 %; startup 55.
 tt; the drawn OTA's ota_gain 71.12 dB at slow (70.80 before, still missed), 72.88 at tt and 73.91 at fast;
 the chain at slow 0.094 %FS with 195.6 timepoints a period, at fast 0.125 %FS with 200.3, at tt, 27 C
 0.126 %FS with 204.9 (204.2 before) and 151.4 uA of supply (145.7 before); noise a sample at tt 98.4 uV
-(97.6 before).
+(97.6 before). At tt, -40 and 125 C, off the corners the units were chosen at, full differs from the
+earlier pair by 1.1 to 2.2 % (more when cold, less when hot; the bias_speed deck at tt, -40 and 125 C on
+both circuits, schematic).
+
+The CI run on a clean clone of d81d9ba (the README's figures) met every row that the run before met, with
+bias_speed_ratio at 0.23 to 0.32 %. The listed misses moved by a few percent at most: chain_timepoints
+204.85 and 200.31 (204.17 and 200.47 before), the drawn OTA's gain at slow 66.98 and 71.12 dB (66.96 and
+70.80), the model's preamp gain error at slow, fast speed -0.286 % (the same), the emitters at slow 9.31 uV
+(9.22). The 20 seeds of residual_internal_seeds read 0.149 to 0.360 C (0.136 to 0.330 before), each seed at
+the same trim code: the added devices take mismatch draws of their own, which moves the draws of every
+later device of a seed. At slow, fast speed one bs bit went against int2's sign (next note).
+
+## A bs bit lost at slow, fast speed (open)
+
+In the CI run on a clean clone of d81d9ba the chain at slow, fast speed read comparator_wrong = 1: int2
+held +71.0 mV at 102.75 us and the comparator decided 1, but bs fell at 103.030 us, 30 ns after lat's
+falling edge and 2 ns before ph2a rose, and came back at 103.518 us, so int1's DAC took a 0 in that ph2.
+The density error did not move (0.10975 %FS against 0.10972 on the circuit before, whose run at the same
+point read comparator_wrong = 0; `signoff sim` of the chain on 6f28f54), and every row held.
+
+The CI run's deck, run by hand with the comparator's and the bs flop's nodes saved, showed the same event
+at the same instant, and the deck with its stop moved by 3 ns (185.10 against 184.98 timepoints a period)
+showed it too. At 103.030 us lat, q, rstb and the flop's internal clocks were steady, and the kit flop's
+master and slave (sky130_fd_sc_hd__dfrtn_1) both changed state within one 1.3 ns step: the solver fault
+of "The chain restarted itself at slow: three flops fell in one step", in the modulator's kit flop this
+time. Half a period earlier, at 102.519 us and 2 ns before lat rose, the comparator's NAND latch had
+changed state within one 1.5 ns step with both its inputs high, and the flop's master and slave within
+the next 1.7 ns with the master's input gates off; that event gave the right bit early. Early bs edges
+like it, some 20 ns after clk rises, occur 40 times after 60 us in this run and 28 times in the run on the
+circuit before; only the one at 102.52 us was examined.
+
+Not mended here. The mend known from the clock generator is the bs flop as an own flop with junction
+areas and a plate on each storage node, judged on the CI deck, the deck with its stop moved and then
+every chain point.
