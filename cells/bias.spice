@@ -46,9 +46,9 @@ XMNe ibc gc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.5
 XMs4 vdd kick gc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once kick falls
 
 * OTA currents: a quarter always on, three quarters switched by spd
-* Each output is four equal units, so that full is four times low-power. Units of unequal width drew
-* 3.4 to 3.8 quarters, not 3, since the kit's nfet_01v8 gives a narrow device less current a micron.
-* Each unit's W and L hold the full current of the earlier unequal pair within 1 % at tt, slow and fast.
+* Four equal units an output keep full at four times low-power, since the kit's nfet_01v8 gives a narrow
+* device less current a micron. W and L set full at 9.4, 6.3 and 4.2 uA at tt (ib0, ib1 and ib2, ib3),
+* 5.9, 3.9 and 2.5 uA at slow and 16.7, 11.4 and 7.9 uA at fast.
 XM0a ib0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2.35 uA at tt, 27 C
 XM0b s0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM0c s0 na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5.73 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
