@@ -13,71 +13,49 @@ vrstb rstb 0 {vdd}
 xfull vdd vss vdd vref rstb ibc_f ib0_f ib1_f ib2_f ib3_f vcm_f bias
 xlow vdd vss vss vref rstb ibc_l ib0_l ib1_l ib2_l ib3_l vcm_l bias
 
-vm0f ib0_f d0f 0
+vfull0 ib0_f d0f 0
 xd0f d0f d0f vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vm1f ib1_f d1f 0
+vfull1 ib1_f d1f 0
 xd1f d1f d1f vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vm2f ib2_f d2f 0
+vfull2 ib2_f d2f 0
 xd2f d2f d2f vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vm3f ib3_f d3f 0
+vfull3 ib3_f d3f 0
 xd3f d3f d3f vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vmcf ibc_f dcf 0
+vfullc ibc_f dcf 0
 xdcf dcf dcf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-vm0l ib0_l d0l 0
+vlow0 ib0_l d0l 0
 xd0l d0l d0l vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vm1l ib1_l d1l 0
+vlow1 ib1_l d1l 0
 xd1l d1l d1l vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vm2l ib2_l d2l 0
+vlow2 ib2_l d2l 0
 xd2l d2l d2l vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vm3l ib3_l d3l 0
+vlow3 ib3_l d3l 0
 xd3l d3l d3l vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-vmcl ibc_l dcl 0
+vlowc ibc_l dcl 0
 xdcl dcl dcl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 .control
 set num_threads=1
 op
 
-* each output's current in uA (the ammeters read the sink's current as negative)
-let full0 = -1e6 * i(vm0f)
-let full1 = -1e6 * i(vm1f)
-let full2 = -1e6 * i(vm2f)
-let full3 = -1e6 * i(vm3f)
-let fullc = -1e6 * i(vmcf)
-let low0 = -1e6 * i(vm0l)
-let low1 = -1e6 * i(vm1l)
-let low2 = -1e6 * i(vm2l)
-let low3 = -1e6 * i(vm3l)
-let lowc = -1e6 * i(vmcl)
-echo ib0_full_ua = $&full0
-echo ib0_low_ua = $&low0
-echo ib1_full_ua = $&full1
-echo ib1_low_ua = $&low1
-echo ib2_full_ua = $&full2
-echo ib2_low_ua = $&low2
-echo ib3_full_ua = $&full3
-echo ib3_low_ua = $&low3
-echo ibc_full_ua = $&fullc
-echo ibc_low_ua = $&lowc
-
-* full over low-power for each output, and the worst distance from 4
-let ratio0 = full0 / low0
-let ratio1 = full1 / low1
-let ratio2 = full2 / low2
-let ratio3 = full3 / low3
-echo ratio_ib0 = $&ratio0
-echo ratio_ib1 = $&ratio1
-echo ratio_ib2 = $&ratio2
-echo ratio_ib3 = $&ratio3
-let err0 = abs(ratio0 / 4 - 1)
-let err1 = abs(ratio1 / 4 - 1)
-let err2 = abs(ratio2 / 4 - 1)
-let err3 = abs(ratio3 / 4 - 1)
-* the larger of two is (a + b + |a - b|) / 2
-let worst01 = (err0 + err1 + abs(err0 - err1)) / 2
-let worst23 = (err2 + err3 + abs(err2 - err3)) / 2
-let worst = 50 * (worst01 + worst23 + abs(worst01 - worst23))
+* each output's current in uA (the ammeters read the sink's current as negative), full over low-power,
+* and the worst distance from 4
+let errs = vector(4)
+foreach k 0 1 2 3
+  let full = -1e6 * i(vfull$k)
+  let low = -1e6 * i(vlow$k)
+  let ratio = full / low
+  echo ib{$k}_full_ua = $&full
+  echo ib{$k}_low_ua = $&low
+  echo ratio_ib{$k} = $&ratio
+  let errs[$k] = abs(ratio / 4 - 1)
+end
+let full = -1e6 * i(vfullc)
+let low = -1e6 * i(vlowc)
+echo ibc_full_ua = $&full
+echo ibc_low_ua = $&low
+let worst = 100 * vecmax(errs)
 echo ratio_err_pct = $&worst
 .endc
 .end
