@@ -303,6 +303,10 @@ same ten chains took 793 to 1629 s each in the CI run of 79da0aa: at about the s
 (187.3 and 187.4 at tt, 27 C, fast speed) each took 6 to 63 % more transient CPU this time. The planted
 faults' stability runs took 202 to 283 s each against the spec stage's 132 to 202.
 
+The last CI run, on a clean clone of 7dfd696 (whose circuits are those of d81d9ba; the bias-speed bench
+only computes its worst ratio more simply), took 3162 s: spec stage 2750 s, planted faults 324 s, every
+row's figure the same as above to the last digit, the ten chains 968 to 1981 s of transient CPU each.
+
 Every clocked bench pays the clock generator's edges, and the tt, -40 C chains take a third more
 timepoints than at 27 C. The clock generator variants and the solver settings tried against that, and
 why none was taken, are in doc/design-notes.md ("CI over 45 minutes"). Every planted fault was caught in
